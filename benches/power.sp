@@ -1,11 +1,5 @@
 power: mean supply power with the clock running
-.include $ROOT/spice/s1_core.spice
-.include $ROOT/spice/section1.spice
-.include $ROOT/spice/hq_core.spice
-.include $ROOT/spice/biquad_hq.spice
-.include $ROOT/spice/lq_core.spice
-.include $ROOT/spice/biquad_lq.spice
-.include $ROOT/spice/elliptic_lowpass.spice
+.include $ROOT/benches/sections.sp
 .include $ROOT/benches/fixture.sp
 
 Vdd vdd vss {vdd}

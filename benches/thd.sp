@@ -1,11 +1,5 @@
 thd: 100 kHz at 0.8 Vpp differential output
-.include $ROOT/spice/s1_core.spice
-.include $ROOT/spice/section1.spice
-.include $ROOT/spice/hq_core.spice
-.include $ROOT/spice/biquad_hq.spice
-.include $ROOT/spice/lq_core.spice
-.include $ROOT/spice/biquad_lq.spice
-.include $ROOT/spice/elliptic_lowpass.spice
+.include $ROOT/benches/sections.sp
 .include $ROOT/benches/fixture.sp
 
 Vdd vdd vss {vdd}

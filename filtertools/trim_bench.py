@@ -20,12 +20,11 @@ RUN_LIMIT = 100e-6
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 1.8
 ENDS = [(-40.0, 1.62), (-40.0, 1.98), (125.0, 1.62), (125.0, 1.98)]
-SECTIONS = ["s1_core", "section1", "hq_core", "biquad_hq", "lq_core", "biquad_lq", "elliptic_lowpass"]
 
 DECK = """trim: input shorted, offset searched by the tester's successive approximation
 .include {header}
 .include {netlist}
-{sections}
+.include {root}/benches/sections.sp
 .include {root}/benches/fixture.sp
 
 Vdd vdd vss {{vdd}}
@@ -101,9 +100,8 @@ def window_mean(time, output, periods=WINDOW_PERIODS):
 
 
 def write_deck(folder, header, netlist):
-    sections = "\n".join(f".include {ROOT}/spice/{name}.spice" for name in SECTIONS)
     path = Path(folder) / "trim.sp"
-    path.write_text(DECK.format(header=header, netlist=netlist, sections=sections, root=ROOT))
+    path.write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
     return path
 
 

@@ -30,11 +30,5 @@ XP2BP rbp p2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.
 XN2BN rbn p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2BN rbn p2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire loads
-Cwrtp rtp vss 2f
-Cwrtn rtn vss 2f
-Cwrbp rbp vss 2f
-Cwrbn rbn vss 2f
-Cwcmfb cmfb vss 3f
 
 .ends cmfb

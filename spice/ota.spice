@@ -26,13 +26,5 @@ XMPN srcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=34.8 as=34.8 pd=2
 XMCPP outp vbpc srcp vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 30 uA, wide for 0.2 V of headroom at the top of the swing at 1.62 V
 XMCPN outn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
-* wire loads
-Cwtail tail vss 5f
-Cwtrimp trimp vss 5f
-Cwtrimn trimn vss 5f
-Cwsrcp srcp vss 3f
-Cwsrcn srcn vss 3f
-Cwoutp outp vss 5f
-Cwoutn outn vss 5f
 
 .ends ota
