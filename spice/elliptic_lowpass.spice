@@ -18,12 +18,13 @@ Xlq hq_p hq_n outp outn trimp trimn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp
 Xtrim trim4 trim3 trim2 trim1 trim0 itrim trimn trimp vdd vss trim_dac
 
 * wire loads of the long runs
-Cw_p1 p1 vss 20f
-Cw_p1b p1b vss 20f
-Cw_p1e p1e vss 20f
-Cw_p2 p2 vss 20f
-Cw_p2b p2b vss 20f
-Cw_p2e p2e vss 20f
+* Each phase line runs about 1 mm between the sections and their CMFBs.
+Cw_p1 p1 vss 80f
+Cw_p1b p1b vss 80f
+Cw_p1e p1e vss 80f
+Cw_p2 p2 vss 80f
+Cw_p2b p2b vss 80f
+Cw_p2e p2e vss 80f
 Cw_s1p s1_p vss 10f
 Cw_s1n s1_n vss 10f
 Cw_hqp hq_p vss 10f
