@@ -11,7 +11,7 @@ Vsn src_n vss {vdd/2}
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 1n 30.1u 19.9u 2n
+tran 1n 30.1u 19.9u 10n
 wrdata record.txt v(outp)-v(outn)
 .endc
 .end

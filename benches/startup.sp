@@ -11,7 +11,7 @@ set num_threads=1
 save v(vdd) v(xdut.vcmo) v(xdut.s1_p) v(xdut.s1_n) v(xdut.xhq.o1_p) v(xdut.xhq.o1_n)
 + v(xdut.hq_p) v(xdut.hq_n) v(xdut.xlq.o1_p) v(xdut.xlq.o1_n) v(outp) v(outn)
 + v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbt) v(xdut.vbcm)
-tran 100n 10.05u 50n 2n
+tran 100n 10.05u 50n 10n
 
 * judge at the falling clk edges, where the ADC samples, not on the switching edges
 linearize

@@ -11,7 +11,7 @@ Bsn src_n vss V = {vdd/2} - 0.05*(sin(2*pi*1.0e6*time) + sin(2*pi*1.25e6*time + 
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 1n 30.1u 21.9u 2n
+tran 1n 30.1u 21.9u 10n
 wrdata record.txt v(outp)-v(outn)
 .endc
 .end

@@ -11,7 +11,7 @@ Bsn src_n vss V = {vdd/2} - 0.2035*sin(2*pi*100e3*time)
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 1n 35.1u 24.9u 2n
+tran 1n 35.1u 24.9u 10n
 wrdata record.txt v(outp)-v(outn)
 .endc
 .end

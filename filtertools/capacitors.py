@@ -348,7 +348,8 @@ def report(network, farads):
     print("capacitors (fF):")
     for name, value in farads.items():
         whole, rectangle = unit_split(value)
-        print(f"  {name:7s} {value:8.2f}  {whole:3d} units + {rectangle}")
+        shape = f"{float(rectangle[0]):g} x {float(rectangle[1]):g} um" if rectangle else "no rectangle"
+        print(f"  {name:7s} {value:8.2f}  {whole:3d} units + {shape}")
     print(f"  total of one half {sum(farads.values()) / 1000:.3f} pF")
     print("peak swing over 0 to 5 MHz, relative to the output:")
     peaks = swings(network)

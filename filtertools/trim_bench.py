@@ -14,12 +14,18 @@ ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 100e-9
 SAMPLE_PHASE = 50e-9
 SETTLE = 15e-6
+END_SETTLE = 11e-6
 STEP_SETTLE = 3e-6
+SPAN_SETTLE = 4e-6
+SUPPLY_SETTLE = 5e-6
 WINDOW_PERIODS = 10
-RUN_LIMIT = 100e-6
+RUN_LIMIT = 60e-6
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 1.8
-ENDS = [(-40.0, 1.62), (-40.0, 1.98), (125.0, 1.62), (125.0, 1.98)]
+SPAN_CODE = 15
+LOW_SUPPLY = 1.62
+HIGH_SUPPLY = 1.98
+END_TEMPERATURES = [-40.0, 125.0]
 
 DECK = """trim: input shorted, offset searched by the tester's successive approximation
 .include {header}
@@ -50,16 +56,16 @@ class Filter:
         self.supply = None
         self.stop_at = 0.0
 
-    def start(self, temperature, supply, code):
+    def start(self, temperature, supply, code, settle=SETTLE):
         self.spice.command(f"alterparam vdd = {supply}")
         self.spice.command("reset")
         self.spice.command(f"option temp = {temperature}")
         self.supply = supply
         self.set_code(code)
-        self.stop_at = SETTLE
+        self.stop_at = settle
         self.spice.command("delete all")
         self.spice.command(f"stop when time = {self.stop_at}")
-        self.spice.command(f"tran 1n {RUN_LIMIT} 0 2n")
+        self.spice.command(f"tran 1n {RUN_LIMIT} 0 10n")
         used = self.spice.temperatures()[-1]
         if abs(used - temperature) > 1e-6:
             raise SpiceError(f"asked for {temperature} C, ngspice ran at {used} C")
@@ -72,15 +78,30 @@ class Filter:
         for name, bit in zip(("vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"), bits):
             self.spice.command(f"alter {name} dc = {bit * self.supply}")
 
-    def step(self, code):
+    def step(self, code, settle=STEP_SETTLE):
         self.set_code(code)
-        self.stop_at += STEP_SETTLE
+        offset = self.resume(settle)
+        progress(f"code {code:+d}: {offset * 1e3:+.3f} mV")
+        return offset
+
+    def move_supply(self, supply, code):
+        """Move the supply, the input common mode and the clock's amplitude together, mid-run."""
+        self.supply = supply
+        self.spice.command(f"alter vdd dc = {supply}")
+        self.spice.command(f"alter vsp dc = {supply / 2}")
+        self.spice.command(f"alter vsn dc = {supply / 2}")
+        self.spice.command(f"alter @vclk[pulse] = [ 0 {supply} 0 1n 1n 49n 100n ]")
+        self.set_code(code)
+        offset = self.resume(SUPPLY_SETTLE)
+        progress(f"supply moved to {supply:g} V: {offset * 1e3:+.3f} mV")
+        return offset
+
+    def resume(self, settle):
+        self.stop_at += settle
         self.spice.command("delete all")
         self.spice.command(f"stop when time = {self.stop_at}")
         self.spice.command("resume")
-        offset = self.offset()
-        progress(f"code {code:+d}: {offset * 1e3:+.3f} mV")
-        return offset
+        return self.offset()
 
     def offset(self):
         time = self.spice.vector("time")
@@ -105,12 +126,10 @@ def write_deck(folder, header, netlist):
     return path
 
 
-def span(circuit, temperature, supply):
-    """Output shift at full code of either sign, from code 0, at the corner's own temperature and supply."""
-    zero = circuit.start(temperature, supply, 0)
-    progress(f"code +0: {zero * 1e3:+.3f} mV")
-    up = circuit.step(15) - zero
-    down = circuit.step(-15) - zero
+def span(circuit, zero):
+    """Output shift at full code of either sign from the offset at code 0."""
+    up = circuit.step(SPAN_CODE, SPAN_SETTLE) - zero
+    down = circuit.step(-SPAN_CODE, SPAN_SETTLE) - zero
     return up, down
 
 
@@ -130,7 +149,9 @@ def main(argv=None):
     try:
         circuit = Filter(write_deck(folder, header, netlist))
         if arguments.span:
-            up, down = span(circuit, temperature, supply)
+            zero = circuit.start(temperature, supply, 0)
+            progress(f"code +0: {zero * 1e3:+.3f} mV")
+            up, down = span(circuit, zero)
             print(f"span_positive_mv = {up * 1e3:.4f}")
             print(f"span_negative_mv = {down * 1e3:.4f}")
             return
@@ -146,23 +167,37 @@ def main(argv=None):
             return circuit.step(code)
 
         result = search_trim(measure)
-        progress(f"code {result.code:+d} leaves {result.offset_trimmed * 1e3:+.3f} mV")
+        code = result.code
+        progress(f"search chose code {code:+d}")
 
-        # hold the code at the ends of temperature and supply
-        trimmed = [circuit.start(TRIM_TEMPERATURE, TRIM_SUPPLY, result.code)]
-        for temperature, supply in ENDS:
-            trimmed.append(circuit.start(temperature, supply, result.code))
+        # hold the chosen code at 27 C, one more step where the last probe was another code
+        last_code, last_offset = result.steps[-1]
+        held = [circuit.step(code) if last_code != code else last_offset]
+        codes = [code]
+        up, down = span(circuit, untrimmed)
+
+        # hold it at both ends of temperature, low supply then high
+        for end_temperature in END_TEMPERATURES:
+            held.append(circuit.start(end_temperature, LOW_SUPPLY, code, END_SETTLE))
+            held.append(circuit.move_supply(HIGH_SUPPLY, code))
+            codes += [code, code]
     except SpiceError as error:
         sys.exit(f"trim: {error}")
 
     print(f"offset_untrimmed_mv = {untrimmed * 1e3:.4f}")
-    for offset in trimmed:
+    ends = [(TRIM_TEMPERATURE, TRIM_SUPPLY)] + [
+        (end, supply) for end in END_TEMPERATURES for supply in (LOW_SUPPLY, HIGH_SUPPLY)]
+    for (end_temperature, end_supply), held_code, offset in zip(ends, codes, held):
+        progress(f"held code {held_code:+d} at {end_temperature:g} C and {end_supply:g} V: {offset * 1e3:+.3f} mV")
+        print(f"held_code = {held_code}")
         print(f"offset_trimmed_mv = {offset * 1e3:.4f}")
-    print(f"code = {result.code}")
+    print(f"code = {code}")
+    print(f"span_positive_mv = {up * 1e3:.4f}")
+    print(f"span_negative_mv = {down * 1e3:.4f}")
 
     # the first trial is always magnitude 8, so every sample gives a step
-    code, offset = result.steps[1]
-    step = (offset - result.offset_untrimmed) / code
+    trial_code, trial_offset = result.steps[1]
+    step = (trial_offset - result.offset_untrimmed) / trial_code
     print(f"step_mv = {step * 1e3:.4f}")
 
 
