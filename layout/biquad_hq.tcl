@@ -1,0 +1,374 @@
+# High-Q biquad layout
+
+# Every row is drawn twice: the P half at x < 0, and its mirror image at x > 0 with every net swapped
+# for its partner. Each row has a routing channel above it: horizontal tracks on met3, risers and
+# spines on met4. Spines sit in two fields outside the rows, P nets on the left, N nets on the right.
+
+set out build/layout
+file mkdir $out
+load biquad_hq
+snap internal
+
+# net partners of the two halves
+set partner {}
+foreach {p n} {vg1_p vg1_n vg2_p vg2_n o1_p o1_n outp outn inn inp k1_p k1_n k4_p k4_n k5_p k5_n
+    sum1_p sum1_n sum2_p sum2_n fold1_p fold1_n fold2_p fold2_n src1_p src1_n src2_p src2_n
+    rt1_p rt1_n rb1_p rb1_n rt2_p rt2_n rb2_p rb2_n} {
+    dict set partner $p $n
+    dict set partner $n $p
+}
+proc other {net} {
+    if {[dict exists $::partner $net]} {return [dict get $::partner $net]}
+    return $net
+}
+
+# geometry helpers, in um on the 5 nm grid
+proc g {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
+proc rect {layer x1 y1 x2 y2} {
+    box [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um \
+        [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via stack from metal lo to metal hi
+set pads {1 0.32 2 0.38 3 0.5 4 0.5}
+set cuts {1 {via1 0.26} 2 {via2 0.28} 3 {via3 0.32}}
+proc stack {x y lo hi} {
+    for {set m $lo} {$m <= $hi} {incr m} {square m$m $x $y [dict get $::pads $m]}
+    for {set m $lo} {$m < $hi} {incr m} {
+        lassign [dict get $::cuts $m] cut size
+        square $cut $x $y $size
+    }
+}
+
+# kit device cell, generated once for each parameter set
+proc device {model args} {
+    set key "$model $args"
+    if {![info exists ::cells($key)]} {
+        box 0um 0um 0um 0um
+        magic::gencell sky130::sky130_fd_pr__$model scratch {*}$args
+        set ::cells($key) [instance list celldef scratch]
+        select cell scratch
+        delete
+    }
+    return $::cells($key)
+}
+proc place {cell name x y orient} {
+    if {$orient eq "h"} {
+        getcell $cell h child 0 0 parent [g $x]um [g $y]um
+    } else {
+        getcell $cell child 0 0 parent [g $x]um [g $y]um
+    }
+    identify $name
+}
+
+# pin of a net: a met4 point that a riser takes up to the net's track
+proc pin {net x y} {lappend ::pins($::row) [list $net [g $x] $y]}
+
+# MOSFET with its diffusion bottom at y: sources joined on met1 below, drains on met2 across the middle,
+# gates on met1 above; three via stacks on the outer side (side -1 left, +1 right)
+proc fet {name model w l nf x y side gate source drain} {
+    set p [expr {$l + 0.29}]
+    set pmos [string match p* $model]
+    set mid [expr {$y + $w / 2.0}]
+    set top [expr {$y + $w}]
+    set gy [expr {$top + ($pmos ? 0.32 : 0.275)}]
+    set sy [expr {$y - 0.35}]
+    set half [expr {$nf * $p / 2.0 + 0.145}]
+    set cell [device $model w $w l $l nf $nf guard 0 topc 1 botc 0]
+    place $cell $name $x [expr {$mid - ($pmos ? -0.18 : -0.155)}] 0
+    set xd [expr {$x + $side * ($half + 0.6)}]
+    set xg [expr {$xd + $side * 0.8}]
+    set xs [expr {$xg + $side * 0.8}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$x + $side * ($k - $nf / 2.0) * $p}]
+        if {$k % 2 == 0} {
+            rect m1 [expr {$sx - 0.115}] $sy [expr {$sx + 0.115}] $y
+        } else {
+            rect m1 [expr {$sx - 0.13}] [expr {$mid - 0.16}] [expr {$sx + 0.13}] [expr {$mid + 0.16}]
+            square via1 $sx $mid 0.26
+        }
+    }
+    set first [expr {$x - $side * $nf / 2.0 * $p}]
+    rect m1 $first [expr {$sy - 0.15}] $xs [expr {$sy + 0.15}]
+    rect m2 [expr {$first + $side * $p}] [expr {$mid - 0.17}] $xd [expr {$mid + 0.17}]
+    rect m1 [expr {$first + $side * $p / 2.0}] [expr {$gy - 0.115}] $xg [expr {$gy + 0.115}]
+    stack $xd $mid 2 4
+    stack $xg $gy 1 4
+    stack $xs $sy 1 4
+    pin $drain $xd $mid
+    pin $gate $xg $gy
+    pin $source $xs $sy
+    return [list [expr {2 * $half + 2.55}] [expr {$gy + 0.3}]]
+}
+
+# MIM capacitor with its bottom plate's lower edge at y; the P half's strip faces the axis
+proc cap {name w l x y side top bottom} {
+    set width [expr {$w + 1.86}]
+    set cy [expr {$y + $l / 2.0 + 0.2}]
+    set orient [expr {$side < 0 ? "0" : "h"}]
+    set o [expr {$side < 0 ? 1 : -1}]
+    place [device cap_mim_m3_1 w $w l $l] $name $x $cy $orient
+    pin $top [expr {$x - $o * 0.93}] $cy
+    pin $bottom [expr {$x + $o * ($width / 2.0 - 0.26)}] $cy
+    return [list [expr {$width + 1.4}] [expr {$y + $l + 0.4}]]
+}
+
+# substrate or well tap along a row, joined at both ends
+proc tap {kind x1 x2 y} {
+    set y1 [expr {$y - 0.085}]
+    set y2 [expr {$y + 0.085}]
+    rect [expr {$kind eq "n" ? "psd" : "nsd"}] [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
+    rect li [expr {$x1 - 0.08}] $y1 [expr {$x2 + 0.08}] $y2
+    rect [expr {$kind eq "n" ? "psc" : "nsc"}] $x1 $y1 $x2 $y2
+    rect mcon $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+    set net [expr {$kind eq "n" ? "vss" : "vdd"}]
+    foreach x [list [expr {$x1 - 0.5}] [expr {$x2 + 0.5}]] {
+        rect m1 $x1 [expr {$y - 0.115}] $x [expr {$y + 0.115}]
+        stack $x $y 1 4
+        pin $net $x $y
+    }
+}
+
+# one item of a row; the right half gets the mirror image with partner nets
+proc item {spec x y side} {
+    set kind [lindex $spec 0]
+    if {$side > 0} {
+        set spec [lmap field $spec {other $field}]
+    }
+    set name [lindex $spec 1]_[incr ::count]
+    if {$kind eq "cap"} {
+        lassign $spec kind - w l top bottom
+        return [cap $name $w $l $x $y $side $top $bottom]
+    }
+    lassign $spec model - w l nf gate source drain
+    return [fet $name $model $w $l $nf $x $y $side $gate $source $drain]
+}
+proc item_width {spec} {
+    if {[lindex $spec 0] eq "cap"} {return [expr {[lindex $spec 2] + 3.26}]}
+    lassign $spec model name w l nf
+    return [expr {$nf * ($l + 0.29) + 2.84 + 0.6}]
+}
+
+# row of items from the axis outward; a pair {left right} gives both halves explicitly
+proc row {kind y items} {
+    set cursor 0.6
+    set top $y
+    foreach spec $items {
+        if {[llength [lindex $spec 0]] > 1} {
+            lassign $spec left right
+        } else {
+            set left $spec
+            set right $spec
+        }
+        set width [item_width $left]
+        set inner [expr {$kind eq "cap" ? $width / 2.0 - 0.7 : [lindex $left 4] * ([lindex $left 3] + 0.29) / 2.0 + 0.245}]
+        set x [expr {round(($cursor + $inner) * 200) / 200.0}]
+        set top [expr {max($top, [lindex [item $left [expr {-$x}] $y -1] 1])}]
+        if {[llength [lindex $spec 0]] > 1} {
+            set right [lmap field $right {other $field}]
+        }
+        item $right $x $y 1
+        set cursor [expr {$cursor + $width}]
+    }
+    set ::extent($::row) $cursor
+    if {$kind ne "cap"} {
+        tap $kind [expr {-$cursor}] $cursor [expr {$y - 1.0}]
+        if {$kind eq "p"} {
+            rect nwell [expr {-$cursor - 1.0}] [expr {$y - 1.6}] [expr {$cursor + 1.0}] [expr {$top + 0.2}]
+        }
+    }
+    return $top
+}
+
+# OTA PMOS row: input pair ABBA with dummies at the centre, tail halves, cascodes and sources outward,
+# then the CMFB's PMOS switches
+proc ota_pmos {i vp vn out} {
+    set pair {pfet_01v8_lvt pair 10 0.6 7}
+    list \
+        [list [list {*}$pair $vn tail$i fold${i}_n] [list {*}$pair $vn tail$i fold${i}_n]] \
+        [list [list {*}$pair $vp tail$i fold${i}_p] [list {*}$pair $vp tail$i fold${i}_p]] \
+        {pfet_01v8_lvt dummy 10 0.6 2 vdd vdd vdd} \
+        [list pfet_01v8_lvt tail 12.8 2 4 vbt vdd tail$i] \
+        [list pfet_01v8_lvt cascode 10 1 16 vbpc src${i}_p $out] \
+        [list pfet_01v8_lvt source 10 2 12 vbp vdd src${i}_p] \
+        [list pfet_01v8_lvt cmfb 0.42 0.35 1 p1b vcmo rt${i}_p] \
+        [list pfet_01v8_lvt cmfb 0.42 0.35 1 p1b vbcm rb${i}_p] \
+        [list pfet_01v8_lvt cmfb 0.42 0.35 1 p2b $out rt${i}_p] \
+        [list pfet_01v8_lvt cmfb 0.42 0.35 1 p2b cmfb$i rb${i}_p]
+}
+
+# OTA NMOS row: folding sinks and cascode, then the CMFB's NMOS switches
+proc ota_nmos {i out} {
+    list \
+        [list nfet_01v8 sink 10 1 4 vbn vss fold${i}_p] \
+        [list nfet_01v8 sink 4 0.5 1 cmfb$i vss fold${i}_p] \
+        [list nfet_01v8 cascode 6 0.6 4 vbnc fold${i}_p $out] \
+        [list nfet_01v8_lvt cmfb 0.42 0.15 1 p1 vcmo rt${i}_p] \
+        [list nfet_01v8_lvt cmfb 0.42 0.15 1 p1 vbcm rb${i}_p] \
+        [list nfet_01v8_lvt cmfb 0.42 0.15 1 p2 $out rt${i}_p] \
+        [list nfet_01v8_lvt cmfb 0.42 0.15 1 p2 cmfb$i rb${i}_p]
+}
+
+# CMFB refresh and sense capacitors
+proc cmfb_caps {i out} {
+    list [list cap refresh 4.85 4.85 rt${i}_p rb${i}_p] [list cap sense 6.92 6.92 $out cmfb$i]
+}
+
+# switch rows: signal switches near the axis, virtual-ground switches outermost next to their spines
+set switch_n {
+    {nfet_01v8_lvt k1 2 0.15 1 p1 inn k1_p} {nfet_01v8_lvt k1 2 0.15 1 p2 vcmo k1_p}
+    {nfet_01v8_lvt k4 2 0.15 1 p1 outp k4_p} {nfet_01v8_lvt k4 2 0.15 1 p2 vcmo k4_p}
+    {nfet_01v8_lvt k5 2 0.15 1 p1 o1_p k5_p} {nfet_01v8_lvt k5 2 0.15 1 p2 vcmo k5_p}
+    {nfet_01v8_lvt sum1 2 0.15 1 p1e vcmi sum1_p} {nfet_01v8_lvt sum1 2 0.15 1 p2e vg1_p sum1_p}
+    {nfet_01v8_lvt sum2 2 0.15 1 p2e vcmi sum2_p} {nfet_01v8_lvt sum2 2 0.15 1 p1e vg2_p sum2_p}
+}
+set switch_p {
+    {pfet_01v8_lvt k1 2 0.35 1 p1b inn k1_p} {pfet_01v8_lvt k1 2 0.35 1 p2b vcmo k1_p}
+    {pfet_01v8_lvt k4 2 0.35 1 p1b outp k4_p} {pfet_01v8_lvt k4 2 0.35 1 p2b vcmo k4_p}
+    {pfet_01v8_lvt k5 2 0.35 1 p1b o1_p k5_p} {pfet_01v8_lvt k5 2 0.35 1 p2b vcmo k5_p}
+}
+
+# capacitor arrays: unit rows from the axis outward, P and N units alternating so that the mirror
+# puts each ratio's centroid on the axis; the outer column and the end rows are dummies
+set unit {cap unit 4.85 4.85}
+set dummy [list {*}$unit vss vss]
+set ring1 [lrepeat 4 $dummy]
+set array1_top [list [list {*}$unit vg1_p outn] [list {*}$unit vg1_n o1_n] [list {*}$unit vg1_p o1_p] $dummy]
+set array1_bottom [list $dummy [list {*}$unit vg1_p o1_p] [list {*}$unit vg1_n o1_n] $dummy]
+set array1_edge {{cap ca 5.174 4.563 vg1_p o1_p} {cap k1 7.701 3.518 sum1_p k1_p} {cap k4 13.323 2.92 sum1_p k4_p}}
+set ring2 [lrepeat 3 $dummy]
+set array2_top [list [list {*}$unit vg2_p inn] [list {*}$unit vg2_p outp] $dummy]
+set array2_bottom [list $dummy [list {*}$unit vg2_n outn] $dummy]
+set array2_edge {{cap cb 10.0 3.167 vg2_p outp} {cap k5 7.304 3.612 sum2_p k5_p}}
+
+set rows [list \
+    p [ota_pmos 2 vg2_p vg2_n outp] n [ota_nmos 2 outp] cap [cmfb_caps 2 outp] \
+    cap $ring2 cap $array2_bottom cap $array2_top cap $ring2 cap $array2_edge \
+    n $switch_n p $switch_p \
+    cap $array1_edge cap $ring1 cap $array1_bottom cap $array1_top cap $ring1 \
+    cap [cmfb_caps 1 o1_p] n [ota_nmos 1 o1_p] p [ota_pmos 1 vg1_p vg1_n o1_p]]
+
+# track order in a channel, counted from the row: clocks first, so that their risers cross nothing,
+# and the virtual grounds last but for the second outputs, between two vss shields
+proc rank {net} {
+    switch -glob -- $net {
+        p1 - p1b - p1e - p2 - p2b - p2e {return 0}
+        vdd {return 1}
+        vb* - vcm* {return 2}
+        vss {return 4}
+        vg* {return 5}
+        outp - outn {return 7}
+        default {return 3}
+    }
+}
+proc by_rank {a b} {
+    set order [expr {[rank $a] - [rank $b]}]
+    if {$order != 0} {return $order}
+    string compare $a $b
+}
+
+# rows and their channels, from the bottom up
+set y 0.0
+set row 0
+foreach {kind items} $rows {
+    set y [expr {$y + ($kind eq "cap" ? 0.8 : 1.8)}]
+    set top [row $kind $y $items]
+    set nets [lsort -unique [lmap p $pins($row) {lindex $p 0}]]
+    set nets [lsort -command by_rank $nets]
+    if {[lsearch -glob $nets vg*] >= 0} {
+        set nets [lsearch -all -inline -not $nets vss]
+        set first [lsearch -glob $nets vg*]
+        set nets [linsert $nets $first vss]
+        set last [lindex [lsearch -all -glob $nets vg*] end]
+        set nets [linsert $nets [expr {$last + 1}] vss]
+    }
+    set base [expr {$top + ($kind eq "cap" ? 1.6 : 1.0)}]
+    set tracks($row) {}
+    foreach net $nets {
+        lappend tracks($row) $net [g $base]
+        set base [expr {$base + 0.8}]
+    }
+    set y [expr {$base + 0.4}]
+    incr row
+}
+set rows_total $row
+
+# spines: nets with tracks in more than one channel, inner to outer; vss shields the virtual grounds
+set spine_order {vg1_p vss vg2_p vss outp o1_p inn k1_p k4_p k5_p sum1_p sum2_p fold1_p fold2_p
+    src1_p src2_p rt1_p rb1_p rt2_p rb2_p cmfb1 cmfb2 tail1 tail2 vcmo vcmi vbcm vbn vbnc vbp vbpc vbt
+    vdd p1e p2e p1 p1b p2 p2b}
+set edge 0
+for {set r 0} {$r < $rows_total} {incr r} {set edge [expr {max($edge, $extent($r) + 1.0)}]}
+set field [expr {$edge + 2.0}]
+foreach net $spine_order {
+    set used {}
+    for {set r 0} {$r < $rows_total} {incr r} {
+        if {[lsearch -exact $tracks($r) $net] >= 0 || [lsearch -exact $tracks($r) [other $net]] >= 0} {
+            lappend used $r
+        }
+    }
+    if {[llength $used] < 2} continue
+    set x [g $field]
+    set field [expr {$field + 1.0}]
+    foreach side {-1 1} {
+        set name [expr {$side < 0 ? $net : [other $net]}]
+        lappend spines($name) [g [expr {$side * $x}]]
+    }
+}
+
+# tracks, risers and spines
+foreach net [array names spines] {set low($net) 1e9; set high($net) -1e9}
+for {set r 0} {$r < $rows_total} {incr r} {
+    foreach {net ty} $tracks($r) {
+        set xs [lmap p $pins($r) {if {[lindex $p 0] ne $net} continue; lindex $p 1}]
+        if {[info exists spines($net)]} {lappend xs {*}$spines($net)}
+        if {$net eq "vss" && ![info exists spines(vss)]} continue
+        set left [tcl::mathfunc::min {*}$xs]
+        set right [tcl::mathfunc::max {*}$xs]
+        rect m3 [expr {$left - 0.25}] [expr {$ty - 0.2}] [expr {$right + 0.25}] [expr {$ty + 0.2}]
+        if {[info exists spines($net)]} {
+            foreach x $spines($net) {stack $x $ty 3 4}
+            set low($net) [expr {min($low($net), $ty)}]
+            set high($net) [expr {max($high($net), $ty)}]
+        }
+        set track_end($net) [list $left $ty]
+    }
+    # each pin rises to the first track of its net
+    foreach p $pins($r) {
+        lassign $p net x py
+        set ty [lindex $tracks($r) [expr {[lsearch -exact $tracks($r) $net] + 1}]]
+        rect m4 [expr {$x - 0.2}] $py [expr {$x + 0.2}] $ty
+        stack $x $ty 3 4
+    }
+}
+foreach net [array names spines] {
+    foreach x $spines($net) {
+        rect m4 [expr {$x - 0.2}] [expr {$low($net) - 0.25}] [expr {$x + 0.2}] [expr {$high($net) + 0.25}]
+    }
+}
+
+# ports, labelled on met4 at the top of a spine, or on a track's left end
+foreach net {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss} {
+    if {[info exists spines($net)]} {
+        set x [lindex $spines($net) 0]
+        set ly [expr {$high($net) + 0.1}]
+        box [g [expr {$x - 0.2}]]um [g $ly]um [g [expr {$x + 0.2}]]um [g [expr {$ly + 0.1}]]um
+        label $net c met4
+    } else {
+        lassign $track_end($net) x ty
+        box [g [expr {$x - 0.2}]]um [g [expr {$ty - 0.15}]]um [g $x]um [g [expr {$ty + 0.15}]]um
+        label $net c met3
+    }
+    port make
+}
+
+select top cell
+puts "biquad_hq: [box size] (internal units)"
+gds write $out/biquad_hq.gds
+quit -noprompt
