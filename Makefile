@@ -1,9 +1,10 @@
 # maeellipticsc
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench plots clean
+.PHONY: setup test response capacitors signoff lock bench plots layout layout-plot clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -32,6 +33,18 @@ bench: setup
 plots: setup
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_response.py --build build/signoff --output doc/response.png
+
+# biquad_hq drawn from the kit's device generators, into build/layout
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/biquad_hq.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/biquad_hq.tcl </dev/null > build/layout/magic.log 2>&1
+	grep '^biquad_hq' build/layout/magic.log
+	test -s build/layout/biquad_hq.gds
+
+# picture of the drawn biquad_hq, rendered by KLayout's Python module
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py --gds build/layout/biquad_hq.gds --output doc/biquad_hq_layout.png
 
 clean:
 	rm -rf build

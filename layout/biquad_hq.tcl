@@ -95,7 +95,7 @@ proc fet {name model w l nf x y side gate source drain} {
     }
     set first [expr {$x - $side * $nf / 2.0 * $p}]
     rect m1 $first [expr {$sy - 0.15}] $xs [expr {$sy + 0.15}]
-    rect m2 [expr {$first + $side * $p}] [expr {$mid - 0.17}] $xd [expr {$mid + 0.17}]
+    rect m2 [expr {$first + $side * ($p - 0.2)}] [expr {$mid - 0.17}] $xd [expr {$mid + 0.17}]
     rect m1 [expr {$first + $side * $p / 2.0}] [expr {$gy - 0.115}] $xg [expr {$gy + 0.115}]
     stack $xd $mid 2 4
     stack $xg $gy 1 4
@@ -314,6 +314,16 @@ foreach net $spine_order {
         }
     }
     if {[llength $used] < 2} continue
+
+    # the second outputs run in both fields, so that either virtual ground's spine crosses both alike
+    if {$net eq "outp"} {
+        foreach name {outp outn} {
+            set x [g $field]
+            set field [expr {$field + 1.0}]
+            set spines($name) [list [g -$x] $x]
+        }
+        continue
+    }
     set x [g $field]
     set field [expr {$field + 1.0}]
     foreach side {-1 1} {
