@@ -1,15 +1,11 @@
 # High-Q biquad layout
 
-# Every row is drawn twice: the P half at x < 0, and its mirror image at x > 0 with every net swapped
-# for its partner. Each row has a routing channel above it: horizontal tracks on met3, risers and
-# spines on met4. Spines sit in two fields outside the rows, P nets on the left, N nets on the right.
-
 set out build/layout
 file mkdir $out
 load biquad_hq
 snap internal
 
-# net partners of the two halves
+# net partners: the P half is drawn at x < 0 and mirrored to x > 0 with each net swapped for its partner
 set partner {}
 foreach {p n} {vg1_p vg1_n vg2_p vg2_n o1_p o1_n outp outn inn inp k1_p k1_n k4_p k4_n k5_p k5_n
     sum1_p sum1_n sum2_p sum2_n fold1_p fold1_n fold2_p fold2_n src1_p src1_n src2_p src2_n
@@ -81,9 +77,9 @@ proc fet {name model w l nf x y side gate source drain} {
     set half [expr {$nf * $p / 2.0 + 0.145}]
     set cell [device $model w $w l $l nf $nf guard 0 topc 1 botc 0]
     place $cell $name $x [expr {$mid - ($pmos ? -0.18 : -0.155)}] 0
-    set xd [expr {$x + $side * ($half + 0.6)}]
-    set xg [expr {$xd + $side * 0.8}]
-    set xs [expr {$xg + $side * 0.8}]
+    set xg [expr {$x + $side * ($half + 0.6)}]
+    set xd [expr {$xg + $side * 0.8}]
+    set xs [expr {$xd + $side * 0.8}]
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$x + $side * ($k - $nf / 2.0) * $p}]
         if {$k % 2 == 0} {
@@ -98,12 +94,12 @@ proc fet {name model w l nf x y side gate source drain} {
     rect m2 [expr {$first + $side * ($p - 0.2)}] [expr {$mid - 0.17}] $xd [expr {$mid + 0.17}]
     rect m1 [expr {$first + $side * $p / 2.0}] [expr {$gy - 0.115}] $xg [expr {$gy + 0.115}]
     stack $xd $mid 2 4
-    stack $xg $gy 1 4
+    stack $xg [expr {$gy + 0.1}] 1 4
     stack $xs $sy 1 4
     pin $drain $xd $mid
-    pin $gate $xg $gy
+    pin $gate $xg [expr {$gy + 0.1}]
     pin $source $xs $sy
-    return [list [expr {2 * $half + 2.55}] [expr {$gy + 0.3}]]
+    return [list [expr {2 * $half + 2.55}] [expr {$gy + 0.4}]]
 }
 
 # MIM capacitor with its bottom plate's lower edge at y; the P half's strip faces the axis
@@ -179,26 +175,33 @@ proc row {kind y items} {
     set ::extent($::row) $cursor
     if {$kind ne "cap"} {
         tap $kind [expr {-$cursor}] $cursor [expr {$y - 1.0}]
+
+        # a second well tap above, because the 20 um fingers reach past the 15 um latch-up distance
         if {$kind eq "p"} {
+            tap $kind [expr {-$cursor}] $cursor [expr {$top + 0.5}]
+            set top [expr {$top + 0.9}]
             rect nwell [expr {-$cursor - 1.0}] [expr {$y - 1.6}] [expr {$cursor + 1.0}] [expr {$top + 0.2}]
         }
     }
     return $top
 }
 
-# OTA PMOS row: input pair ABBA with dummies at the centre, tail halves, cascodes and sources outward,
-# then the CMFB's PMOS switches
-proc ota_pmos {i vp vn out} {
+# OTA PMOS rows: the input pair ABBA with dummies at the centre of the first, the tail halves
+# outward; the second holds the cascodes and sources; each takes two of the CMFB's PMOS switches
+proc ota_pair {i vp vn} {
     set pair {pfet_01v8_lvt pair 10 0.6 7}
     list \
         [list [list {*}$pair $vn tail$i fold${i}_n] [list {*}$pair $vn tail$i fold${i}_n]] \
         [list [list {*}$pair $vp tail$i fold${i}_p] [list {*}$pair $vp tail$i fold${i}_p]] \
         {pfet_01v8_lvt dummy 10 0.6 2 vdd vdd vdd} \
         [list pfet_01v8_lvt tail 12.8 2 4 vbt vdd tail$i] \
-        [list pfet_01v8_lvt cascode 10 1 16 vbpc src${i}_p $out] \
-        [list pfet_01v8_lvt source 10 2 12 vbp vdd src${i}_p] \
         [list pfet_01v8_lvt cmfb 0.42 0.35 1 p1b vcmo rt${i}_p] \
-        [list pfet_01v8_lvt cmfb 0.42 0.35 1 p1b vbcm rb${i}_p] \
+        [list pfet_01v8_lvt cmfb 0.42 0.35 1 p1b vbcm rb${i}_p]
+}
+proc ota_load {i out} {
+    list \
+        [list pfet_01v8_lvt cascode 20 1 8 vbpc src${i}_p $out] \
+        [list pfet_01v8_lvt source 20 2 6 vbp vdd src${i}_p] \
         [list pfet_01v8_lvt cmfb 0.42 0.35 1 p2b $out rt${i}_p] \
         [list pfet_01v8_lvt cmfb 0.42 0.35 1 p2b cmfb$i rb${i}_p]
 }
@@ -248,11 +251,11 @@ set array2_bottom [list $dummy [list {*}$unit vg2_n outn] $dummy]
 set array2_edge {{cap cb 10.0 3.167 vg2_p outp} {cap k5 7.304 3.612 sum2_p k5_p}}
 
 set rows [list \
-    p [ota_pmos 2 vg2_p vg2_n outp] n [ota_nmos 2 outp] cap [cmfb_caps 2 outp] \
+    p [ota_load 2 outp] p [ota_pair 2 vg2_p vg2_n] n [ota_nmos 2 outp] cap [cmfb_caps 2 outp] \
     cap $ring2 cap $array2_bottom cap $array2_top cap $ring2 cap $array2_edge \
     n $switch_n p $switch_p \
     cap $array1_edge cap $ring1 cap $array1_bottom cap $array1_top cap $ring1 \
-    cap [cmfb_caps 1 o1_p] n [ota_nmos 1 o1_p] p [ota_pmos 1 vg1_p vg1_n o1_p]]
+    cap [cmfb_caps 1 o1_p] n [ota_nmos 1 o1_p] p [ota_pair 1 vg1_p vg1_n] p [ota_load 1 o1_p]]
 
 # track order in a channel, counted from the row: clocks first, so that their risers cross nothing,
 # and the virtual grounds last but for the second outputs, between two vss shields
@@ -273,7 +276,8 @@ proc by_rank {a b} {
     string compare $a $b
 }
 
-# rows and their channels, from the bottom up
+# rows and their channels, from the bottom up; each channel holds one met3 track for every net of the
+# row below it, and every pin of that row rises on met4 to its net's track
 set y 0.0
 set row 0
 foreach {kind items} $rows {
@@ -295,11 +299,13 @@ foreach {kind items} $rows {
         set base [expr {$base + 0.8}]
     }
     set y [expr {$base + 0.4}]
+    puts "row $row: $kind, [llength $items] items a half, [llength $nets] tracks, top at [g $top] um"
     incr row
 }
 set rows_total $row
 
-# spines: nets with tracks in more than one channel, inner to outer; vss shields the virtual grounds
+# met4 spines join the channels of a net: P nets in the left field, N nets in the right, shared nets
+# in both; inner to outer, with vss shielding the virtual grounds and the clocks outermost
 set spine_order {vg1_p vss vg2_p vss outp o1_p inn k1_p k4_p k5_p sum1_p sum2_p fold1_p fold2_p
     src1_p src2_p rt1_p rb1_p rt2_p rb2_p cmfb1 cmfb2 tail1 tail2 vcmo vcmi vbcm vbn vbnc vbp vbpc vbt
     vdd p1e p2e p1 p1b p2 p2b}
@@ -379,6 +385,7 @@ foreach net {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc
 }
 
 select top cell
-puts "biquad_hq: [box size] (internal units)"
+lassign [box size] width height
+puts "biquad_hq: [magic::i2u $width] x [magic::i2u $height] um, [array size spines] spines"
 gds write $out/biquad_hq.gds
 quit -noprompt
