@@ -276,6 +276,9 @@ proc by_rank {a b} {
     string compare $a $b
 }
 
+# the OTA outputs drive long tracks, so these get a free track or spine place on either side
+set outputs {o1_p o1_n outp outn}
+
 # rows and their channels, from the bottom up; each channel holds one met3 track for every net of the
 # row below it, and every pin of that row rises on met4 to its net's track
 set y 0.0
@@ -295,8 +298,10 @@ foreach {kind items} $rows {
     set base [expr {$top + ($kind eq "cap" ? 1.6 : 1.0)}]
     set tracks($row) {}
     foreach net $nets {
+        set gap [expr {$net in $outputs ? 1.6 : 0.8}]
+        set base [expr {$base + $gap - 0.8}]
         lappend tracks($row) $net [g $base]
-        set base [expr {$base + 0.8}]
+        set base [expr {$base + $gap}]
     }
     set y [expr {$base + 0.4}]
     puts "row $row: $kind, [llength $items] items a half, [llength $nets] tracks, top at [g $top] um"
@@ -321,37 +326,45 @@ foreach net $spine_order {
     }
     if {[llength $used] < 2} continue
 
-    # the second outputs run in both fields, so that either virtual ground's spine crosses both alike
-    if {$net eq "outp"} {
-        foreach name {outp outn} {
-            set x [g $field]
-            set field [expr {$field + 1.0}]
-            set spines($name) [list [g -$x] $x]
-        }
-        continue
-    }
-    set x [g $field]
-    set field [expr {$field + 1.0}]
+    set gap [expr {$net in $::outputs ? 2.0 : 1.0}]
+    set x [g [expr {$field + $gap - 1.0}]]
+    set field [expr {$field + 2 * $gap - 1.0}]
     foreach side {-1 1} {
         set name [expr {$side < 0 ? $net : [other $net]}]
         lappend spines($name) [g [expr {$side * $x}]]
     }
 }
 
-# tracks, risers and spines
+# spine ends
 foreach net [array names spines] {set low($net) 1e9; set high($net) -1e9}
+for {set r 0} {$r < $rows_total} {incr r} {
+    foreach {net ty} $tracks($r) {
+        if {![info exists spines($net)]} continue
+        set low($net) [expr {min($low($net), $ty)}]
+        set high($net) [expr {max($high($net), $ty)}]
+    }
+}
+
+# tracks, risers and spines
 for {set r 0} {$r < $rows_total} {incr r} {
     foreach {net ty} $tracks($r) {
         set xs [lmap p $pins($r) {if {[lindex $p 0] ne $net} continue; lindex $p 1}]
         if {[info exists spines($net)]} {lappend xs {*}$spines($net)}
-        if {$net eq "vss" && ![info exists spines(vss)]} continue
+
+        # a second output track that crosses its own half's vg1 spine runs on across the other one,
+        # so that each first virtual ground sees both second outputs alike
+        if {$net in {outp outn}} {
+            set vg [expr {$net eq "outp" ? "vg1_p" : "vg1_n"}]
+            if {$ty > $low($vg) && $ty < $high($vg)} {
+                set x [lindex $spines($vg) 0]
+                lappend xs [expr {-$x - ($x > 0 ? 0.8 : -0.8)}]
+            }
+        }
         set left [tcl::mathfunc::min {*}$xs]
         set right [tcl::mathfunc::max {*}$xs]
         rect m3 [expr {$left - 0.25}] [expr {$ty - 0.2}] [expr {$right + 0.25}] [expr {$ty + 0.2}]
         if {[info exists spines($net)]} {
             foreach x $spines($net) {stack $x $ty 3 4}
-            set low($net) [expr {min($low($net), $ty)}]
-            set high($net) [expr {max($high($net), $ty)}]
         }
         set track_end($net) [list $left $ty]
     }
