@@ -141,6 +141,13 @@ at ff_cold, where the run takes 1.5 times as many time points and far longer for
 (265 CPU minutes) and ended in SIGNOFF OPEN. That is over the 30 minutes CI aims at. The eight trim samples
 (about 16 minutes each) and the ff_cold runs set it.
 
+## Layout
+
+biquad_hq is drawn in Magic from the kit's device generators by layout/biquad_hq.tcl (`make layout`, into
+build/layout). It is clean in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS;
+signoff/biquad_hq.toml judges it, and doc/layout.md gives its floorplan, arrays, track plan and extracted
+figures.
+
 ## Repository
 
 | Folder | Contents |
@@ -148,6 +155,7 @@ at ff_cold, where the run takes 1.5 times as many time points and far longer for
 | spice/ | one subcircuit a block. Most are hand-written. The device lines of ota.spice and bias.spice were first typed out by a throwaway script and have been edited by hand since. The capacitor blocks of s1_core, hq_core and lq_core are written by `python3 -m filtertools.capacitors --write`, and say so |
 | benches/ | ngspice testbenches and their shared fixture |
 | filtertools/ | capacitor script and charge model, record reading, coherent DFT, post scripts, trim search and trim bench |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| layout/ | the Magic script that draws biquad_hq |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | tests/ | unit tests, test inputs in tests/cases and planted faults in tests/faults |
-| doc/ | design review, design notes and failures met on the way |
+| doc/ | design review, design notes, the layout and failures met on the way |
