@@ -65,6 +65,10 @@ proc place {cell name x y orient} {
 # pin of a net: a met4 point that a riser takes up to the net's track
 proc pin {net x y} {lappend ::pins($::row) [list $net [g $x] $y]}
 
+# met3 track from x1 to x2, met4 riser or spine from y1 to y2
+proc track {x1 x2 y} {rect m3 [expr {$x1 - 0.25}] [expr {$y - 0.2}] [expr {$x2 + 0.25}] [expr {$y + 0.2}]}
+proc riser {x y1 y2} {rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2}
+
 # MOSFET with its diffusion bottom at y: sources joined on met1 below, drains on met2 across the middle,
 # gates on met1 above; three via stacks on the outer side (side -1 left, +1 right)
 proc fet {name model w l nf x y side gate source drain} {
@@ -279,8 +283,8 @@ proc by_rank {a b} {
 # the OTA outputs drive long tracks, so these get a free track or spine place on either side
 set outputs {o1_p o1_n outp outn}
 
-# rows and their channels, from the bottom up; each channel holds one met3 track for every net of the
-# row below it, and every pin of that row rises on met4 to its net's track
+# place the rows and plan their channels, from the bottom up; each channel holds one met3 track for
+# every net of the row below it, and every pin of that row rises on met4 to its net's track
 set y 0.0
 set row 0
 foreach {kind items} $rows {
@@ -326,7 +330,7 @@ foreach net $spine_order {
     }
     if {[llength $used] < 2} continue
 
-    set gap [expr {$net in $::outputs ? 2.0 : 1.0}]
+    set gap [expr {$net in $outputs ? 2.0 : 1.0}]
     set x [g [expr {$field + $gap - 1.0}]]
     set field [expr {$field + 2 * $gap - 1.0}]
     foreach side {-1 1} {
@@ -335,7 +339,7 @@ foreach net $spine_order {
     }
 }
 
-# spine ends
+# find the spine ends
 foreach net [array names spines] {set low($net) 1e9; set high($net) -1e9}
 for {set r 0} {$r < $rows_total} {incr r} {
     foreach {net ty} $tracks($r) {
@@ -345,7 +349,7 @@ for {set r 0} {$r < $rows_total} {incr r} {
     }
 }
 
-# tracks, risers and spines
+# draw the tracks, with a via to each spine they meet, and the risers
 for {set r 0} {$r < $rows_total} {incr r} {
     foreach {net ty} $tracks($r) {
         set xs [lmap p $pins($r) {if {[lindex $p 0] ne $net} continue; lindex $p 1}]
@@ -361,28 +365,26 @@ for {set r 0} {$r < $rows_total} {incr r} {
             }
         }
         set left [tcl::mathfunc::min {*}$xs]
-        set right [tcl::mathfunc::max {*}$xs]
-        rect m3 [expr {$left - 0.25}] [expr {$ty - 0.2}] [expr {$right + 0.25}] [expr {$ty + 0.2}]
+        track $left [tcl::mathfunc::max {*}$xs] $ty
         if {[info exists spines($net)]} {
             foreach x $spines($net) {stack $x $ty 3 4}
         }
         set track_end($net) [list $left $ty]
     }
-    # each pin rises to the first track of its net
     foreach p $pins($r) {
         lassign $p net x py
         set ty [lindex $tracks($r) [expr {[lsearch -exact $tracks($r) $net] + 1}]]
-        rect m4 [expr {$x - 0.2}] $py [expr {$x + 0.2}] $ty
+        riser $x $py $ty
         stack $x $ty 3 4
     }
 }
+
+# draw the spines
 foreach net [array names spines] {
-    foreach x $spines($net) {
-        rect m4 [expr {$x - 0.2}] [expr {$low($net) - 0.25}] [expr {$x + 0.2}] [expr {$high($net) + 0.25}]
-    }
+    foreach x $spines($net) {riser $x [expr {$low($net) - 0.25}] [expr {$high($net) + 0.25}]}
 }
 
-# ports, labelled on met4 at the top of a spine, or on a track's left end
+# label the ports on met4 at the top of a spine, or on a track's left end
 foreach net {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss} {
     if {[info exists spines($net)]} {
         set x [lindex $spines($net) 0]
@@ -397,6 +399,7 @@ foreach net {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc
     port make
 }
 
+# write the GDS
 select top cell
 lassign [box size] width height
 puts "biquad_hq: [magic::i2u $width] x [magic::i2u $height] um, [array size spines] spines"
