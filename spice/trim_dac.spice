@@ -3,46 +3,48 @@
 .subckt trim_dac trim4 trim3 trim2 trim1 trim0 itrim trimp trimn vdd vss
 
 * reference from the bias generator
-XPD itrim itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPR rtop itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPT rtail itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=2 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 12 uA, replica tail
+XPD itrim itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ long and at 0.4 V of overdrive, so the copies below match to 0.5%
+XPR rtop itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPT rtail itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=10 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 12 uA, replica tail
 
-* step resistor
-* About 40 mV across the replica keeps the step current large against the mirror errors of the subtraction, which drift with temperature.
-XRSTEP rtop rbot vss sky130_fd_pr__res_high_po w=1.41 l=13.6
-XRCM rbot vss vss sky130_fd_pr__res_high_po w=0.35 l=45 $ puts the replica near vcmi
+* step resistor and the replica's common mode
+XRSTEP rtop rbot vss sky130_fd_pr__res_high_po w=2.82 l=33.5 $ about 40 mV across the replica
+XRCM rbot vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ lifts the replica gates to about 0.6 V, for the long NMOS below it
 
-* replica of the OTA input pair at its current density
-XRA da rbot rtail vdd sky130_fd_pr__pfet_01v8_lvt w=10.5 l=0.6 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ 6 uA, the density of the OTA input pair
-XRB db rtop rtail vdd sky130_fd_pr__pfet_01v8_lvt w=10.5 l=0.6 ad=3.045 as=3.045 pd=21.58 ps=21.58
+* replica of the OTA input pair
+* Same W/L and current as the OTA's pair but eight times the length: at L=0.6 its 4.3 mV of VT mismatch a device
+* was 15% of the 40 mV input.
+XRA da rbot rtail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=8 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ 6 uA
+XRB db rtop rtail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=8 ad=40.6 as=40.6 pd=280.58 ps=280.58
 
-* difference of the two drain currents into the step diode
-XND1 da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XND2 db db vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNM1 step da vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNM2 pb db vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPBC step pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPS step step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three units, so each copy is a third of the step
-XPSB step step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPSC step step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* difference of the drain currents
+* One long NMOS mirror takes B's current off A's drain, and the rest, the step, flows in the step diode.
+XND db db vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long, for 0.3% of mirror error on the 4.6 uA it subtracts
+XNM da db vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNS da da vss vss sky130_fd_pr__nfet_01v8 w=9.4 l=16 ad=2.726 as=2.726 pd=19.38 ps=19.38 $ 2.7 uA, the density of XND
+XNC step da vss vss sky130_fd_pr__nfet_01v8 w=8.1 l=16 ad=2.349 as=2.349 pd=16.78 ps=16.78
+
+* step diode, three units, so each copy is a third of the step
+XPSA step step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPSB step step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPSC step step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * weighted copies of the step current
-XO0 b0 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one LSB, about 0.8 uA at tt
-XO1A b1 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO1B b1 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO2A b2 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO2B b2 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO2C b2 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO2D b2 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO3A b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO3B b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO3C b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO3D b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO3E b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO3F b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO3G b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO3H b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XO0 b0 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one LSB, about 0.9 uA at tt
+XO1A b1 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO1B b1 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO2A b2 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO2B b2 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO2C b2 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO2D b2 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO3A b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO3B b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO3C b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO3D b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO3E b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO3F b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO3G b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO3H b3 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sign inverter
 XISP signb trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -100,7 +102,6 @@ Cwrbot rbot vss 2f
 Cwrtail rtail vss 2f
 Cwda da vss 2f
 Cwdb db vss 2f
-Cwpb pb vss 2f
 Cwstep step vss 5f
 Cwb0 b0 vss 2f
 Cwb1 b1 vss 2f
