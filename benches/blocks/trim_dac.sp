@@ -22,8 +22,9 @@ Rbit1 bit1_src trim1 1k
 Rbit0 bit0_src trim0 1k
 
 * folding nodes of the OTA held at their operating point
-Vtrimp trimp vss 0.27
-Vtrimn trimn vss 0.27
+.param fold = 0.27
+Vtrimp trimp vss {fold}
+Vtrimn trimn vss {fold}
 
 * DAC supply through its own meter
 Vdac vdd vdd_dac 0
