@@ -3,26 +3,26 @@
 .subckt trim_dac trim4 trim3 trim2 trim1 trim0 itrim trimp trimn vdd vss
 
 * reference from the bias generator
-XPD itrim itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ long and at 0.4 V of overdrive, so the copies below match to 0.5%
+XPD itrim itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large and at gm/ID 6, so the copies below match to 0.5%
 XPR rtop itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPT rtail itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=10 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 12 uA, replica tail
 
 * step resistor and the replica's common mode
-XRSTEP rtop rbot vss sky130_fd_pr__res_high_po w=2.82 l=33.5 $ about 40 mV across the replica
-XRCM rbot vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ lifts the replica gates to about 0.6 V, for the long NMOS below it
+XRSTEP rtop rbot vss sky130_fd_pr__res_high_po w=2.82 l=33.5 $ 40 mV across the replica at tt
+XRCM rbot vss vss sky130_fd_pr__res_high_po w=0.35 l=40 $ replica gates near 0.41 V, so the tail keeps 0.3 V at ss_cold
 
 * replica of the OTA input pair
-* Same W/L and current as the OTA's pair but eight times the length: at L=0.6 its 4.3 mV of VT mismatch a device
-* was 15% of the 40 mV input.
+* Same W/L and current as the OTA's pair, so the same gm/ID, but 13 times as long. The kit gives the lvt PMOS
+* 10.9 mV um of VT mismatch, so a pair at L = 0.6 um had 6 mV of offset against its 40 mV input.
 XRA da rbot rtail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=8 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ 6 uA
 XRB db rtop rtail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=8 ad=40.6 as=40.6 pd=280.58 ps=280.58
 
 * difference of the drain currents
 * One long NMOS mirror takes B's current off A's drain, and the rest, the step, flows in the step diode.
-XND db db vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long, for 0.3% of mirror error on the 4.6 uA it subtracts
+XND db db vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4.3 uA, long, for 0.3% of mirror error on the current it subtracts
 XNM da db vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNS da da vss vss sky130_fd_pr__nfet_01v8 w=9.4 l=16 ad=2.726 as=2.726 pd=19.38 ps=19.38 $ 2.7 uA, the density of XND
-XNC step da vss vss sky130_fd_pr__nfet_01v8 w=8.26 l=16 ad=2.3954 as=2.3954 pd=17.1 ps=17.1
+XNS da da vss vss sky130_fd_pr__nfet_01v8 w=9.4 l=16 ad=2.726 as=2.726 pd=19.38 ps=19.38 $ 3.2 uA, near the density of XND
+XNC step da vss vss sky130_fd_pr__nfet_01v8 w=8.26 l=16 ad=2.3954 as=2.3954 pd=17.1 ps=17.1 $ sets the LSB, 0.94 uA at tt
 
 * step diode, three units, so each copy is a third of the step
 XPSA step step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -30,7 +30,7 @@ XPSB step step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8
 XPSC step step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * weighted copies of the step current
-XO0 b0 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one LSB, about 0.9 uA at tt
+XO0 b0 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one LSB; long units match to 0.7% each
 XO1A b1 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XO1B b1 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XO2A b2 step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58

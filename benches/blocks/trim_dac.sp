@@ -1,14 +1,14 @@
 trim_dac: DC weights and monotonicity of every code
 
-* supply, reference current and the bias that feeds itrim
+* feed itrim from the bias, as in the filter
 Vss vss 0 0
 Vdd vdd vss {vdd}
 Iref vss iref 10u
 Rref iref vss 10meg
 Xbias iref itrim vbn vbnc vbp vbpc vbt vbcm vdd vss bias
 
-* signed code from one swept source, sign on trim4, through the register's output impedance
-* The code source is swept in whole steps, so each bit rounds the magnitude first.
+* drive the signed code from one swept source, through the register's output impedance
+* Each bit rounds the magnitude first, so a code of 2.9999 still reads as 3.
 Vcode code vss 0
 Bsign sign_src vss v = v(code) < -0.5 ? {vdd} : 0
 Bbit3 bit3_src vss v = floor((abs(v(code)) + 0.5) / 8) - 2 * floor((abs(v(code)) + 0.5) / 16) > 0.5 ? {vdd} : 0
@@ -21,40 +21,46 @@ Rbit2 bit2_src trim2 1k
 Rbit1 bit1_src trim1 1k
 Rbit0 bit0_src trim0 1k
 
-* folding nodes of the OTA held at their operating point
+* hold the folding nodes at the OTA's operating point
 .param fold = 0.27
 Vtrimp trimp vss {fold}
 Vtrimn trimn vss {fold}
 
-* DAC supply through its own meter
+* meter the DAC's own supply
 Vdac vdd vdd_dac 0
 Xdut trim4 trim3 trim2 trim1 trim0 itrim trimp trimn vdd_dac vss trim_dac
 
 .control
 set num_threads=1
 save i(vtrimp) i(vtrimn) i(vdac) v(vdd)
+
+* sweep every code, -15 to +15
 dc vcode -15 15 1
 
-* differential output current, index 0 is code -15
+* take the steps of the differential current in units of the mean step
+* Index 0 is code -15; a positive code puts its current into trimp.
 let idiff = i(vtrimp) - i(vtrimn)
 let lsb = (idiff[30] - idiff[0]) / 30
 let steps = idiff[1,30] - idiff[0,29]
 let min_step_lsb = vecmin(steps) / lsb
 let max_step_lsb = vecmax(steps) / lsb
 
-* bit weights from both signs
+* weigh each bit over both signs
 let bit0 = (idiff[16] - idiff[14]) / (2 * lsb)
 let bit1 = (idiff[17] - idiff[13]) / (2 * lsb)
 let bit2 = (idiff[19] - idiff[11]) / (2 * lsb)
 let bit3 = (idiff[23] - idiff[7]) / (2 * lsb)
 
-* the tester's step, from code 0 to magnitude 8 of each sign
+* take the search's first step, from code 0 to magnitude 8 of each sign
 let step_positive_na = (idiff[23] - idiff[15]) / 8 * 1e9
 let step_negative_na = (idiff[15] - idiff[7]) / 8 * 1e9
+
+* scale to nA and uW
 let lsb_na = lsb * 1e9
 let full_scale_na = idiff[30] * 1e9
 let power_uw = vecmax(i(vdac) * v(vdd)) * 1e6
 
+* print the figures
 echo "bit0 = $&bit0"
 echo "bit1 = $&bit1"
 echo "bit2 = $&bit2"
