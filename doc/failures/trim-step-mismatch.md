@@ -1,0 +1,28 @@
+# Trim step spread by mismatch
+
+The trim step found by the search spread from 1.01 to 2.34 mV over the 8 mismatch samples at tt in the whole
+sign-off run of commit 2a02020. The DAC's own testbench (benches/blocks/trim_dac.sp, schematic, tt, 30 samples)
+showed the cause in the DAC alone. With itrim from an ideal 10 uA source, the LSB current of that design spread by
+19.7% (one sigma). The kit gives the lvt PMOS 10.9 mV um of VT mismatch, so the replica pair at W = 10.5 um and
+L = 0.6 um had about 6 mV of offset against its 34 mV input. A copy with only the pair enlarged (W = 140, L = 8 um)
+spread by 9.0%, and the rest came from the mirrors. Three small mirrors (W = 2 to 4, L = 2 um) subtracted two
+6 uA currents to leave a 2.7 uA step, so each of their errors counted about twice in the step, and two lvt
+mirrors of the same size set the resistor current and the tail.
+
+The replica pair is now W = 140, L = 8 um at the OTA pair's W/L and current, so it keeps the OTA's gm/ID (12.9
+against 13.6). Its gates sit near 0.41 V, where the tail keeps 0.3 V at ss_cold. One NMOS mirror of W = 16,
+L = 16 um takes one drain current off the other, and the step flows in an NMOS diode of about the same density.
+The reference mirror is W = 40, L = 10 um and the unit copies W = 4, L = 16 um. In the same bench the LSB now
+spreads by 1.5% with the ideal source. The smallest step over 8 samples is 0.965 LSB. The ratio of the LSB to the
+OTA pair's gm times the replica input stays within 0.5% from -40 to 125 C at tt, and moves by -3% at ss and
++2.6% at ff (it was -7% and +5%).
+
+With the bias generator's itrim the LSB spreads by 4.6%, because that copy of iref spreads by 3.0% and enters the
+step about 1.7 times, through the resistor current and the replica tail. The DAC cannot take this out. Single runs
+of the search's first step on the whole filter (schematic, tt, this DAC) read 1.916, 2.034, 2.046 and 2.398 mV in
+samples 3, 8, 6 and 4. In sample 4 itrim is 6.6% high and the LSB 13% high, so that sample stays above 2.3 mV
+until the itrim copy in the bias generator matches to about 1%.
+
+The search reads each step 3 us after the code changes, when the output has covered 94% of it. The output is
+within 0.2% after 6 us (one settling run at tt, schematic). The span rows read code -15 after a 30-code jump, so
+they read the negative span about 6% below the positive one, with this DAC and with the last one.
