@@ -17,8 +17,8 @@ spreads by 1.5% with the ideal source. The smallest step over 8 samples is 0.965
 OTA pair's gm times the replica input stays within 0.5% from -40 to 125 C at tt, and moves by -3% at ss and
 +2.6% at ff (it was -7% and +5%).
 
-With the bias generator's itrim the LSB spreads by 4.6%, because that copy of iref spreads by 3.0% and enters the
-step 1.6 times over, through the resistor current and the replica tail. The DAC cannot take this out. Single runs
+With the bias generator's itrim the LSB spreads by 4.6%, because that copy of iref spreads by 3.0% and counts 1.6
+times in the step, through the resistor current and the replica tail. The DAC cannot take this out. Single runs
 of the search's first step on the whole filter (schematic, tt, this DAC) read 1.916, 2.034, 2.046 and 2.398 mV in
 samples 3, 8, 6 and 4. In sample 4 itrim is 6.6% high and the LSB 13% high, so that sample stays above 2.3 mV
 until the itrim copy in the bias generator matches to about 1%.
