@@ -16,7 +16,7 @@ SAMPLE_PHASE = 50e-9
 SETTLE = 15e-6
 END_SETTLE = 11e-6
 STEP_SETTLE = 3e-6
-SPAN_SETTLE = 4e-6
+SPAN_SETTLE = 6e-6
 SUPPLY_SETTLE = 5e-6
 WINDOW_PERIODS = 10
 RUN_LIMIT = 60e-6
@@ -195,10 +195,8 @@ def main(argv=None):
     print(f"span_positive_mv = {up * 1e3:.4f}")
     print(f"span_negative_mv = {down * 1e3:.4f}")
 
-    # the first trial is always magnitude 8, so every sample gives a step
-    trial_code, trial_offset = result.steps[1]
-    step = (trial_offset - result.offset_untrimmed) / trial_code
-    print(f"step_mv = {step * 1e3:.4f}")
+    # mean step over the whole span, read after the longer span settling
+    print(f"step_mv = {(up - down) / (2 * SPAN_CODE) * 1e3:.4f}")
 
 
 if __name__ == "__main__":
