@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench plots clean
+.PHONY: setup test response capacitors signoff lock bench blocks crossings plots clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -27,6 +27,18 @@ lock:
 # one bench at one corner: make bench BENCH=thd CORNER=ss_hot
 bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+# every block testbench at one corner: make blocks CORNER=ss_hot
+BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+blocks: setup
+	@for block in $(BLOCKS); do \
+		echo "== $$block at $(or $(CORNER),tt)"; \
+		signoff sim $(CONFIG) $$block --corner $(or $(CORNER),tt) || exit 1; \
+	done
+
+# block testbenches at the corner crossings, outside CI; writes doc/crossings.md
+crossings: setup
+	$(PYTHON) scripts/crossings.py --run
 
 # datasheet response from the last signoff run
 plots: setup

@@ -38,15 +38,18 @@ set num_threads=1
 save v(k5) v(sum2) v(vcmo) v(vcmi) v(p2e) v(p2) v(vdd)
 tran 0.1n 400n 0 0.2n
 
-* charge error where p2e starts to open in the third period, against the 0.3 V it started from
+* charge error just before p2e starts to fall in the third period, against the 0.3 V it started from
+* The injection of the falling edge is the same in both halves, so it is left out.
 let top = 0.9*v(vdd)[0]
+let edge = v(vdd)[0] - 2m
 meas tran rise2 when v(p2)=$&top rise=3
-meas tran fall2 when v(p2e)=$&top fall=1 td=$&rise2
-meas tran held find v(k5) at=$&fall2
-meas tran bottom find v(sum2) at=$&fall2
-meas tran ref_top find v(vcmo) at=$&fall2
-meas tran ref_bottom find v(vcmi) at=$&fall2
-let usable_ns = 1e9*(fall2 - rise2)
+meas tran fall2 when v(p2e)=$&edge fall=1 td=$&rise2
+let sample = fall2 - 0.5n
+meas tran held find v(k5) at=$&sample
+meas tran bottom find v(sum2) at=$&sample
+meas tran ref_top find v(vcmo) at=$&sample
+meas tran ref_bottom find v(vcmi) at=$&sample
+let usable_ns = 1e9*(sample - rise2)
 echo "p2 closed for $&usable_ns ns before p2e opens"
 let tg_error_ppm = 1e6*abs((held - bottom) - (ref_top - ref_bottom))/0.3
 print tg_error_ppm
