@@ -36,7 +36,8 @@ def configuration():
 def simulate(bench, corner):
     """One signoff sim run, its output kept in the log folder."""
     log = LOGS / f"{bench}.{corner}.log"
-    done = subprocess.run(["signoff", "sim", str(CONFIG), bench, "--corner", corner],
+    folder = LOGS / "runs" / f"{bench}.{corner}"
+    done = subprocess.run(["signoff", "sim", str(CONFIG), bench, "--corner", corner, "--out", str(folder)],
                           capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     status = "done" if done.returncode == 0 else f"failed ({done.returncode})"
@@ -57,7 +58,9 @@ def run_all(corners, benches):
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
     }
     (LOGS / "run.json").write_text(json.dumps(record))
-    jobs = [(bench, corner["name"]) for corner in corners for bench in benches]
+    # start the long settling runs first
+    jobs = [(bench, corner["name"]) for bench in benches for corner in corners]
+    jobs.sort(key=lambda job: job[0] != "ota_settling")
     print(f"running {len(jobs)} simulations on commit {commit}", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
         codes = list(pool.map(lambda job: simulate(*job), jobs))
