@@ -14,3 +14,9 @@ less, and 64 dB only with the PMOS sources starved to 4.6 uA, which the positive
 that current) cannot afford. No bias setting gives 66 dB at ss_hot, so bias.spice is unchanged and the ota_gain
 row holds the OTA at 59 dB, the gain at which the passband rows were met. Reaching 66 dB needs a change of the
 OTA's devices (a longer input pair or a gain-boosted cascode), which waits for the drawn OTA.
+
+The crossings run (doc/crossings.md, commit 07aa90d) finds the gain lower still at two crossings: 57.56 dB at ss
+with res and cap low (125 C, 1.62 V) and 58.21 dB at ff, 125 C and 1.62 V. With res low, vbnc sits 64 mV below its
+ss_hot value, because the bias lifts it by a current through res_high_po, and the folding sinks keep only 37 to
+50 mV above their saturation voltage. Putting vbnc back where it is at ss_hot gives only 58.94 dB there, and at
+ff and 125 C the centre of the swing gives only 62.7 dB, so neither crossing reaches 59 dB through the bias.
