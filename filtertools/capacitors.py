@@ -97,6 +97,27 @@ def section1_ratios(gain=1.0):
     return {"CA": 1.0, "C1": c1, "C2": 2 * c1, "C3": c3}
 
 
+def branches(network, values):
+    """Adders of the three capacitor kinds to a network, values mapping names to ratios."""
+    add = network.capacitors.append
+
+    def unswitched(name, source, target):
+        add(Capacitor(name, values[name], (source, source), ("vg:" + target,) * 2, target, "unswitched"))
+
+    def inverting(name, source, target, phase):
+        left = (source, "gnd") if phase == 1 else ("gnd", source)
+        right = ("vg:" + target, "gnd") if phase == 1 else ("gnd", "vg:" + target)
+        add(Capacitor(name, values[name], left, right, target, "delay-free"))
+
+    def delayed(name, source, target, phase):
+        # samples in the other phase, gives its charge in this one
+        left = ("gnd", source) if phase == 1 else (source, "gnd")
+        right = ("vg:" + target, "gnd") if phase == 1 else ("gnd", "vg:" + target)
+        add(Capacitor(name, values[name], left, right, target, "delayed"))
+
+    return unswitched, inverting, delayed
+
+
 def build_network(values=None, section1_gain_db=None, high_q_boost=None):
     """The cascade with one OTA an integrator; values maps capacitor names to ratios."""
     section1_gain_db = SECTION1_GAIN_DB if section1_gain_db is None else section1_gain_db
@@ -122,21 +143,7 @@ def build_network(values=None, section1_gain_db=None, high_q_boost=None):
         Integrator("lq2", 1, "biquad_lq"),
     ]
     network = Network(integrators, output="lq2")
-    add = network.capacitors.append
-
-    def unswitched(name, source, target):
-        add(Capacitor(name, v[name], (source, source), ("vg:" + target,) * 2, target, "unswitched"))
-
-    def inverting(name, source, target, phase):
-        left = (source, "gnd") if phase == 1 else ("gnd", source)
-        right = ("vg:" + target, "gnd") if phase == 1 else ("gnd", "vg:" + target)
-        add(Capacitor(name, v[name], left, right, target, "delay-free"))
-
-    def delayed(name, source, target, phase):
-        # samples in the other phase, gives its charge in this one
-        left = ("gnd", source) if phase == 1 else (source, "gnd")
-        right = ("vg:" + target, "gnd") if phase == 1 else ("gnd", "vg:" + target)
-        add(Capacitor(name, v[name], left, right, target, "delayed"))
+    unswitched, inverting, delayed = branches(network, v)
 
     # section1: C2 cross-coupled, C3 damping
     unswitched("s1_c1", "in", "s1")
@@ -342,6 +349,149 @@ def write_netlists(farads, network, folder=ROOT / "spice"):
         text = pattern.sub(lambda _: "\n".join(netlist_lines(prefix, farads, network)), text)
         path.write_text(text)
         print(f"wrote capacitors of {file_name}", file=sys.stderr)
+
+
+# biquad_hq alone, designed and extracted
+
+MIM_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
+CAP_CORNERS = {"typ": "nominal", "nominal": "nominal", "low": "low", "high": "high"}
+
+# ratio: (integrating capacitor, top plate, bottom plate, the bottom plate of the other half), P half
+EXTRACTED_NETS = {
+    "hq_ca": ("hq_ca", "vg1_p", "o1_p", "o1_n"),
+    "hq_k1": ("hq_ca", "xcore_sum1_p", "xcore_k1_p", "xcore_k1_n"),
+    "hq_k4": ("hq_ca", "xcore_sum1_p", "xcore_k4_p", "xcore_k4_n"),
+    "hq_k6": ("hq_ca", "vg1_p", "outn", "outp"),
+    "hq_cb": ("hq_cb", "vg2_p", "outp", "outn"),
+    "hq_k5": ("hq_cb", "xcore_sum2_p", "xcore_k5_p", "xcore_k5_n"),
+    "hq_k3": ("hq_cb", "vg2_p", "inn", "inp"),
+}
+
+
+def mim_ff(width, length, corner="nominal"):
+    """The kit's MIM value in fF, with the area and edge term of a cap corner."""
+    edge, area = MIM_EDGE_UM[corner], MIM_AREA_FF[corner]
+    return area * (width + edge) * (length + edge)
+
+
+def written_values(prefix="hq", path=None):
+    """Capacitances in fF of the P half, as the capacitor block of a section netlist draws them."""
+    path = Path(path) if path else ROOT / "spice" / FILES[prefix]
+    text = path.read_text()
+    block = re.search(re.escape(BEGIN) + "(.*?)" + re.escape(END), text, re.S)
+    if not block:
+        raise ValueError(f"{path}: no generated capacitor block")
+    values = {}
+    for match in re.finditer(rf"^XC(\w+?)_p\w* \S+ \S+ {MIM_DEVICE} w=(\S+) l=(\S+)\s*$", block[1], re.M):
+        name = f"{prefix}_{match[1]}"
+        values[name] = values.get(name, 0.0) + mim_ff(float(match[2]), float(match[3]))
+    missing = [name for name in NODES if name.startswith(prefix + "_") and name not in values]
+    if missing:
+        raise ValueError(f"{path}: no capacitor for {', '.join(missing)}")
+    return values
+
+
+def high_q_network(values):
+    """biquad_hq alone between its input and its output, values in any one unit."""
+    integrators = [Integrator("hq1", 2, "biquad_hq"), Integrator("hq2", 1, "biquad_hq")]
+    network = Network(integrators, output="hq2")
+    unswitched, inverting, delayed = branches(network, values)
+    delayed("hq_k1", "-in", "hq1", 2)
+    delayed("hq_k4", "hq2", "hq1", 2)
+    unswitched("hq_k6", "-hq2", "hq1")
+    inverting("hq_k5", "hq1", "hq2", 1)
+    unswitched("hq_k3", "-in", "hq2")
+    network.integrating = {"hq1": values["hq_ca"], "hq2": values["hq_cb"]}
+    network.integrating_names = {"hq1": "hq_ca", "hq2": "hq_cb"}
+    network.values = dict(values)
+    return network
+
+
+def high_q_response(values, frequencies):
+    """Gain of biquad_hq alone with ideal amplifiers, at the end of phase 1 (falling clk edge)."""
+    network = high_q_network(values)
+    at1, _ = response(normalized(network), frequencies, FS)
+    return at1[:, network.names().index("hq2")]
+
+
+def read_extracted(path):
+    """Capacitor lines of a flat extracted netlist: MIM devices (net, net, w, l) and couplings {(net, net): F}."""
+    devices, couplings = [], {}
+    text = Path(path).read_text()
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if MIM_DEVICE in words:
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            try:
+                devices.append((words[1], words[2], float(sizes["w"]), float(sizes["l"])))
+            except (KeyError, ValueError):
+                raise ValueError(f"{path}: MIM without a readable w and l: {line}") from None
+        elif words[0][0] in "Cc" and len(words) >= 4:
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise ValueError(f"{path}: coupling with no plain value: {line}") from None
+            pair = tuple(sorted(words[1:3]))
+            couplings[pair] = couplings.get(pair, 0.0) + value
+    if not devices:
+        raise ValueError(f"{path}: no {MIM_DEVICE} device")
+    return devices, couplings
+
+
+def _is_net(net, name):
+    # a net in pieces, as a resistance extraction writes it, counts whole
+    return net == name or net.startswith(name + "__")
+
+
+def between(devices, couplings, first, second, corner):
+    """Capacitance in fF from every net of first to every net of second: MIMs at the corner and couplings."""
+    total = 0.0
+    for one, two, width, length in devices:
+        if (_is_net(one, first) and _is_net(two, second)) or (_is_net(one, second) and _is_net(two, first)):
+            total += mim_ff(width, length, corner)
+    for (one, two), farads in couplings.items():
+        if (_is_net(one, first) and _is_net(two, second)) or (_is_net(one, second) and _is_net(two, first)):
+            total += farads * 1e15
+    return total
+
+
+def mirrored(net):
+    """The N half's name of a P half net."""
+    if net.endswith("_p"):
+        return net[:-2] + "_n"
+    if net.endswith("_n"):
+        return net[:-2] + "_p"
+    return {"outp": "outn", "outn": "outp", "inp": "inn", "inn": "inp"}.get(net, net)
+
+
+def extracted_ratios(path, cap="typ"):
+    """Each ratio of the extracted biquad_hq to its integrating capacitor, per half, and its design value.
+
+    A capacitor is taken from every net of its own bottom plate to its top plate, less the same from the
+    other half's bottom plate, so that a stray to the other output counts against it.
+    """
+    corner = CAP_CORNERS.get(cap)
+    if corner is None:
+        raise ValueError(f"unknown cap corner '{cap}'")
+    devices, couplings = read_extracted(path)
+    design_values = written_values("hq")
+    ratios = {}
+    for half in ("p", "n"):
+        differential = {}
+        for name, (_, top, bottom, other) in EXTRACTED_NETS.items():
+            if half == "n":
+                top, bottom, other = mirrored(top), mirrored(bottom), mirrored(other)
+            differential[name] = (between(devices, couplings, top, bottom, corner)
+                                  - between(devices, couplings, top, other, corner))
+        for name, (integrating, *_) in EXTRACTED_NETS.items():
+            if name == integrating:
+                continue
+            got = differential[name] / differential[integrating]
+            want = design_values[name] / design_values[integrating]
+            ratios[(name, half)] = (got, want)
+    return ratios
 
 
 def report(network, farads):

@@ -262,18 +262,25 @@ set rows [list \
     cap [cmfb_caps 1 o1_p] n [ota_nmos 1 o1_p] p [ota_pair 1 vg1_p vg1_n] p [ota_load 1 o1_p]]
 
 # track order in a channel, counted from the row: clocks first, so that their risers cross nothing,
-# and the virtual grounds last but for the second outputs, between two vss shields
+# and the virtual grounds and summing nodes last but for the second outputs, between two vss shields
+# The summing nodes sit inside the shields because a bottom-plate track beside its own top plate's
+# track adds to that capacitor; in the order vg1, sum1, sum2, vg2 each neighbour pair only couples a
+# virtual ground to vcmi.
 proc rank {net} {
     switch -glob -- $net {
         p1 - p1b - p1e - p2 - p2b - p2e {return 0}
         vdd {return 1}
         vb* - vcm* {return 2}
         vss {return 4}
-        vg* {return 5}
-        outp - outn {return 7}
+        vg1* {return 5}
+        sum1* {return 6}
+        sum2* {return 7}
+        vg2* {return 8}
+        outp - outn {return 10}
         default {return 3}
     }
 }
+proc shielded {net} {expr {[rank $net] >= 5 && [rank $net] <= 8}}
 proc by_rank {a b} {
     set order [expr {[rank $a] - [rank $b]}]
     if {$order != 0} {return $order}
@@ -292,11 +299,13 @@ foreach {kind items} $rows {
     set top [row $kind $y $items]
     set nets [lsort -unique [lmap p $pins($row) {lindex $p 0}]]
     set nets [lsort -command by_rank $nets]
-    if {[lsearch -glob $nets vg*] >= 0} {
+    set inside {}
+    foreach net $nets {if {[shielded $net]} {lappend inside $net}}
+    if {[llength $inside] > 0} {
         set nets [lsearch -all -inline -not $nets vss]
-        set first [lsearch -glob $nets vg*]
+        set first [lsearch -exact $nets [lindex $inside 0]]
         set nets [linsert $nets $first vss]
-        set last [lindex [lsearch -all -glob $nets vg*] end]
+        set last [lsearch -exact $nets [lindex $inside end]]
         set nets [linsert $nets [expr {$last + 1}] vss]
     }
     set base [expr {$top + ($kind eq "cap" ? 1.6 : 1.0)}]
@@ -315,7 +324,7 @@ set rows_total $row
 
 # met4 spines join the channels of a net: P nets in the left field, N nets in the right, shared nets
 # in both; inner to outer, with vss shielding the virtual grounds and the clocks outermost
-set spine_order {vg1_p vss vg2_p vss outp o1_p inn k1_p k4_p k5_p sum1_p sum2_p fold1_p fold2_p
+set spine_order {vg1_p sum1_p vss sum2_p vg2_p vss outp o1_p inn k1_p k4_p k5_p fold1_p fold2_p
     src1_p src2_p rt1_p rb1_p rt2_p rb2_p cmfb1 cmfb2 tail1 tail2 vcmo vcmi vbcm vbn vbnc vbp vbpc vbt
     vdd p1e p2e p1 p1b p2 p2b}
 set edge 0

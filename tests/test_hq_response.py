@@ -1,0 +1,142 @@
+"""biquad_hq bench: gains, charge model and extracted ratios"""
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from filtertools import capacitors, hq_response
+from filtertools.record import RecordError
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORDS = ROOT / "tests" / "cases" / "records"
+
+
+def write_tones(path, gains_db, stop=31e-6, step=10e-9):
+    """A wrdata record of the bench's four tones at the given gains, with a clock-rate ripple off the edge."""
+    times = np.arange(round(stop / step) + 1) * step
+    values = np.zeros(times.size)
+    for frequency, phase, gain in zip(hq_response.TONES_HZ, hq_response.TONE_PHASES, gains_db):
+        values += hq_response.TONE_PEAK * 10 ** (gain / 20) * np.sin(2 * math.pi * frequency * times + phase)
+
+    # a swing that is zero at every falling clk edge, as phase 2 would leave
+    values += 0.05 * np.sin(2 * math.pi * 10e6 * (times - 50e-9))
+    path.write_text("".join(f" {t:.8e}  {v:.8e} \n" for t, v in zip(times, values)))
+    return path
+
+
+def test_known_gains_are_measured(tmp_path):
+    print("measuring four tones of known gain at the falling clk edges")
+    gains = [-2.85, -1.81, 0.70, 6.43]
+    record = write_tones(tmp_path / "record.txt", gains)
+    assert hq_response.measured_gains(record) == pytest.approx(gains, abs=2e-3)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "empty.txt", "short.txt"])
+def test_bad_record_fails(name):
+    with pytest.raises(RecordError):
+        hq_response.measured_gains(RECORDS / name)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(RecordError):
+        hq_response.measured_gains(tmp_path / "record.txt")
+
+
+def test_model_is_the_centred_high_q_section():
+    print("comparing the charge model of biquad_hq alone with its target H(z)")
+    values = capacitors.written_values("hq")
+    frequencies = np.array([125e3, 250e3, 375e3, 500e3])
+    model = capacitors.high_q_response(values, np.concatenate(([1.0], frequencies)))
+    numerator, denominator = capacitors.ideal_sections(q_boost=1 + capacitors.HIGH_Q_BOOST)[1]
+    z = np.exp(2j * np.pi * frequencies / capacitors.FS)
+    ideal = np.polyval(numerator, z) / np.polyval(denominator, z)
+    shape = 20 * np.log10(np.abs(model[1:] / model[0]))
+    assert shape == pytest.approx(20 * np.log10(np.abs(ideal)), abs=0.01)
+    assert hq_response.model_gains(values) == pytest.approx(20 * np.log10(np.abs(model[1:])), abs=1e-9)
+
+
+def test_written_values_are_the_design():
+    _, farads = capacitors.design()
+    written = capacitors.written_values("hq")
+    for name, value in written.items():
+        assert value == pytest.approx(farads[name], rel=1e-3), name
+
+
+def synthetic_netlist(path, same_half_ff=0.0, other_half_ff=0.0):
+    """A flat biquad_hq netlist with one unit a capacitor and chosen strays from the second outputs to vg1_p."""
+    lines = ["* test netlist", ".subckt biquad_hq inp inn outp outn vdd vss"]
+    for name, (_, top, bottom, _) in capacitors.EXTRACTED_NETS.items():
+        units = 5 if name == "hq_ca" else 1
+        for half_top, half_bottom in ((top, bottom), (capacitors.mirrored(top), capacitors.mirrored(bottom))):
+            for unit in range(units):
+                lines.append(f"X{name}{half_top}{unit} {half_top} {half_bottom} sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85")
+    lines.append(f"C1 vg1_p outp {same_half_ff * 1e-15:g}" if same_half_ff else "* no same-half stray")
+    lines.append(f"C2 outn__1 vg1_p {other_half_ff * 1e-15:g}" if other_half_ff else "* no other-half stray")
+    lines.append(".ends biquad_hq")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_k6_counts_strays_of_both_outputs(tmp_path):
+    print("reading K6 from a netlist with strays from both second outputs to vg1_p")
+    plain = capacitors.extracted_ratios(synthetic_netlist(tmp_path / "plain.spice"), "typ")
+    got, _ = plain[("hq_k6", "p")]
+    assert got == pytest.approx(0.2)
+
+    # a same-half stray subtracts, another half's (in pieces) adds
+    strayed = capacitors.extracted_ratios(
+        synthetic_netlist(tmp_path / "strayed.spice", same_half_ff=1.0, other_half_ff=0.25), "typ")
+    got, want = strayed[("hq_k6", "p")]
+    assert got == pytest.approx((50.0 - 1.0 + 0.25) / 250.0)
+    assert want == pytest.approx(50.0 / 250.184024)
+    assert strayed[("hq_k6", "n")][0] == pytest.approx(0.2)
+
+
+def test_k6_follows_the_cap_corner(tmp_path):
+    netlist = synthetic_netlist(tmp_path / "strayed.spice", other_half_ff=2.0)
+    low = capacitors.extracted_ratios(netlist, "low")[("hq_k6", "p")][0]
+    high = capacitors.extracted_ratios(netlist, "high")[("hq_k6", "p")][0]
+    unit_low, unit_high = capacitors.mim_ff(4.85, 4.85, "low"), capacitors.mim_ff(4.85, 4.85, "high")
+    assert unit_low == pytest.approx(42.8, abs=0.1)
+    assert unit_high == pytest.approx(57.9, abs=0.1)
+    assert low == pytest.approx((unit_low + 2.0) / (5 * unit_low))
+    assert high == pytest.approx((unit_high + 2.0) / (5 * unit_high))
+    with pytest.raises(ValueError):
+        capacitors.extracted_ratios(netlist, "medium")
+
+
+def test_netlist_without_capacitors_fails(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt biquad_hq a b\n.ends biquad_hq\n")
+    with pytest.raises(ValueError):
+        capacitors.extracted_ratios(empty, "typ")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_failed_simulation_raises(tmp_path):
+    print("running ngspice on a deck whose header is missing")
+    deck = hq_response.write_deck(tmp_path, tmp_path / "no_header.spice", tmp_path / "no_netlist.spice")
+    with pytest.raises(hq_response.BenchError):
+        hq_response.simulate(deck, tmp_path / "hq_response.log")
+
+
+def test_bench_outside_signoff_exits(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CAP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit) as stop:
+        hq_response.main([])
+    assert stop.value.code not in (0, None)
+
+
+def test_bad_netlist_exits_before_simulating(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_CAP", "typ")
+    with pytest.raises(SystemExit) as stop:
+        hq_response.main([])
+    assert stop.value.code not in (0, None)
+    assert not (tmp_path / "hq_response.sp").exists()
