@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench plots layout layout-plot clean
+.PHONY: setup test response capacitors signoff lock bench plots layout layout-plot ota-offset clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -45,6 +45,11 @@ layout:
 # picture of the drawn biquad_hq, rendered by KLayout's Python module
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py --gds build/layout/biquad_hq.gds --output doc/biquad_hq_layout.png
+
+# offset spread of one OTA over 8 mismatch samples, schematic against the drawn OTA
+ota-offset: layout
+	signoff extract signoff/biquad_hq.toml
+	$(PYTHON) -m filtertools.ota_offset
 
 clean:
 	rm -rf build

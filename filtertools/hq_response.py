@@ -92,6 +92,7 @@ set num_threads=1
 save v(hq_p) v(hq_n)
 tran 1n {stop} {start} 10n
 wrdata {record} v(hq_p)-v(hq_n)
+rusage tranpoints traniter trantime
 .endc
 .end
 """
@@ -133,6 +134,10 @@ def simulate(deck, log):
     if done.returncode != 0 or fatal:
         detail = "; ".join(fatal[:3]) or f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed: {detail} (see {log})")
+    effort = dict(re.findall(r"(?m)^Transient (timepoints|iterations|analysis time) = (\S+)", text))
+    if len(effort) == 3:
+        progress(f"{effort['timepoints']} time points, {effort['iterations']} iterations, "
+                 f"{float(effort['analysis time']):.1f} s of transient analysis")
     return folder / RECORD
 
 

@@ -61,13 +61,16 @@ def carve(extracted, which=1):
 
 
 def header(seed, corner="tt", temperature=27, supply=1.8):
+    """Models, seed and references; seed None gives the corner without mismatch."""
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    return "\n".join([f"* tt with mismatch, seed {seed}", f".lib {library} {corner}_mm",
-                      f".option seed={seed}", f".temp {temperature}", f".param vdd={supply}"]) + "\n"
+    blocks = [f".include {ROOT / 'spice' / name}" for name in ("bias.spice", "vcm_ref.spice")]
+    section = corner if seed is None else f"{corner}_mm"
+    return "\n".join([f"* {section}, seed {seed}", f".lib {library} {section}",
+                      f".option seed={seed or 1}", f".temp {temperature}", f".param vdd={supply}", *blocks]) + "\n"
 
 
 def run(name, ota_text, seed):
-    folder = RUNS / f"{name}_{seed}"
+    folder = RUNS / f"{name}_{seed or 'nominal'}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICE_INIT)
     (folder / "header.spice").write_text(header(seed))
@@ -91,6 +94,7 @@ def main(argv=None):
     parser.add_argument("--extracted", default=str(EXTRACTED), help="flat extracted biquad_hq")
     parser.add_argument("--ota", type=int, choices=sorted(DRAWN), default=1, help="drawn OTA to carve")
     parser.add_argument("--samples", type=int, default=len(SEEDS), help="mismatch samples, seeds 1 up")
+    parser.add_argument("--nominal", action="store_true", help="one run of each without mismatch")
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="runs at a time")
     arguments = parser.parse_args(argv)
     if "PDK_ROOT" not in os.environ:
@@ -105,7 +109,7 @@ def main(argv=None):
     netlists = {"schematic": (ROOT / "spice" / "ota.spice").read_text(), "extracted": drawn}
 
     # every sample of both
-    seeds = range(1, arguments.samples + 1)
+    seeds = [None] if arguments.nominal else range(1, arguments.samples + 1)
     jobs = [(name, text, seed) for name, text in netlists.items() for seed in seeds]
     try:
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
@@ -117,6 +121,10 @@ def main(argv=None):
     for (name, _, seed), offset in zip(jobs, offsets):
         results.setdefault(name, []).append(offset)
         progress(f"{name} seed {seed}: {offset:+.4f} mV")
+    if arguments.nominal:
+        for name, values in results.items():
+            print(f"{name}: {values[0]:+.4f} mV without mismatch")
+        return
     for name, values in results.items():
         mean, sigma = spread(values)
         print(f"{name}: mean {mean:+.4f} mV, standard deviation {sigma:.4f} mV over {len(values)} samples")

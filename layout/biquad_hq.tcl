@@ -323,7 +323,7 @@ foreach {kind items} $rows {
 set rows_total $row
 
 # met4 spines join the channels of a net: P nets in the left field, N nets in the right, shared nets
-# in both; inner to outer, with vss shielding the virtual grounds and the clocks outermost
+# in both; inner to outer, with vss shielding the virtual grounds and summing nodes, and the clocks outermost
 set spine_order {vg1_p sum1_p vss sum2_p vg2_p vss outp o1_p inn k1_p k4_p k5_p fold1_p fold2_p
     src1_p src2_p rt1_p rb1_p rt2_p rb2_p cmfb1 cmfb2 tail1 tail2 vcmo vcmi vbcm vbn vbnc vbp vbpc vbt
     vdd p1e p2e p1 p1b p2 p2b}

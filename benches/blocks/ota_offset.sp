@@ -1,11 +1,9 @@
 ota_offset: input-referred offset of one OTA, held by a DC servo
-* The run folder holds header.spice (models at tt with mismatch, the seed) and ota_dut.spice (the OTA
-* under test as subcircuit ota, from the schematic or carved from the extracted biquad_hq); see
-* python3 -m filtertools.ota_offset.
+* python3 -m filtertools.ota_offset runs it in a folder that holds header.spice (models at tt with
+* mismatch, the seed, spice/bias.spice and spice/vcm_ref.spice) and ota_dut.spice (subcircuit ota, from
+* the schematic or carved from the extracted biquad_hq).
 .include header.spice
 .include ota_dut.spice
-.include ../../../spice/bias.spice
-.include ../../../spice/vcm_ref.spice
 
 * supply and reference current as the filter's fixture
 Vss vss 0 0

@@ -85,9 +85,12 @@ fingers, drains on met2 across their middle and gates on met1 above them, and th
 the device in the order gate, drain, source, so that a switch's gate riser never runs next to a virtual ground.
 
 Tracks are ordered from the row upward: clocks, vdd, biases and references, other signals, then the virtual
-grounds between two vss shield tracks, and the OTA outputs last. Spines are ordered from the core outward:
-vg1, vss, vg2, vss, then the outputs and other signals, and the clocks outermost. The OTA outputs (o1_p, o1_n,
-outp, outn) get a free place on each side of their tracks and spines, because they drive the longest wires.
+grounds and summing nodes in the order vg1, sum1, sum2, vg2 between two vss shield tracks, and the OTA outputs
+last. Spines are ordered from the core outward: vg1, sum1, vss, sum2, vg2, vss, then the outputs and other
+signals, and the clocks outermost. A summing node is the top plate of a switched capacitor, so any wire of its
+own bottom plate running beside it adds to that capacitor; inside the shields each neighbour pair only couples a
+virtual ground to vcmi. The OTA outputs (o1_p, o1_n, outp, outn) get a free place on each side of their tracks
+and spines, because they drive the longest wires.
 
 Each second-output track that crosses its own half's vg1 spine runs on across the other half's vg1 spine, so
 that each first virtual ground is crossed by both second outputs alike. The K6 units themselves sit side by
