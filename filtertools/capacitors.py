@@ -519,7 +519,16 @@ def report(network, farads):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write", action="store_true", help="rewrite the capacitor blocks of the section netlists")
+    parser.add_argument("--extracted", help="print the ratios of this extracted biquad_hq netlist instead")
+    parser.add_argument("--cap", default="typ", choices=sorted(CAP_CORNERS), help="cap corner of --extracted")
     arguments = parser.parse_args(argv)
+    if arguments.extracted:
+        print(f"ratios of {arguments.extracted} at cap {arguments.cap}:")
+        for (name, half), (got, want) in extracted_ratios(arguments.extracted, arguments.cap).items():
+            integrating = EXTRACTED_NETS[name][0][3:].upper()
+            print(f"  {name[3:].upper()} to {integrating}, {half} half  {got:.5f}  design {want:.5f}"
+                  f"  {(got / want - 1) * 100:+.3f}%")
+        return
     network, farads = design()
     report(network, farads)
     if arguments.write:

@@ -144,8 +144,10 @@ at ff_cold, where the run takes 1.5 times as many time points and far longer for
 ## Layout
 
 biquad_hq is drawn in Magic from the kit's device generators by layout/biquad_hq.tcl (`make layout`, into
-build/layout). It is clean in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS;
-signoff/biquad_hq.toml judges it, and doc/layout.md gives its floorplan, arrays, track plan and extracted
+build/layout). It is clean in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS.
+signoff/biquad_hq.toml judges it, with the hq_response bench simulating its extracted netlist alone at the four
+corners: its gain at 125 to 500 kHz against its charge model (hq_gain) and its K6 to CA ratio as extracted
+(k6_ratio, a row of the project's own). doc/layout.md gives its floorplan, arrays, track plan and extracted
 figures.
 
 ## Repository
@@ -153,7 +155,7 @@ figures.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block. Most are hand-written. The device lines of ota.spice and bias.spice were first typed out by a throwaway script and have been edited by hand since. The capacitor blocks of s1_core, hq_core and lq_core are written by `python3 -m filtertools.capacitors --write`, and say so |
-| benches/ | ngspice testbenches and their shared fixture |
+| benches/ | ngspice testbenches and their shared fixture, block testbenches in benches/blocks |
 | filtertools/ | capacitor script and charge model, record reading, coherent DFT, post scripts, trim search and trim bench |
 | layout/ | the Magic script that draws biquad_hq |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
