@@ -32,10 +32,11 @@ bench: setup
 # every block testbench at one corner: make blocks CORNER=ss_hot
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 blocks: setup
-	@for block in $(BLOCKS); do \
+	@failed=""; for block in $(BLOCKS); do \
 		echo "== $$block at $(or $(CORNER),tt)"; \
-		signoff sim $(CONFIG) $$block --corner $(or $(CORNER),tt) || exit 1; \
-	done
+		signoff sim $(CONFIG) $$block --corner $(or $(CORNER),tt) || failed="$$failed $$block"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed or missed:$$failed"; exit 1; fi
 
 # block testbenches at the corner crossings, outside CI; writes doc/crossings.md
 crossings: setup

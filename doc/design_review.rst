@@ -66,7 +66,7 @@ Review of the plan
      - The OTA has an input pair of W = 140, L = 0.6 um on a 160 uA tail. Its block bench (not in CI) gave 45 ppm
        of error 40 ns after a 0.2 V step at ss_hot with 1.1 pF plus the feedback network at 0.45, which is
        about 1.35 pF in all, and 264 ppm with 1.35 pF on top of the network.
-     - passband_gain; an OTA settling row is not built yet (signoff/pending)
+     - passband_gain; the ota_settling row (at ss_hot, on the pending list)
    * - The stability bench held only the integrating phase. In the hold phase biquad_lq's first OTA sees a
        feedback factor of 0.79 and 10% more load.
      - hides a real margin
@@ -76,7 +76,7 @@ Review of the plan
        show the lvt PMOS still conducting there (21.9 kOhm um for the gate, 36.4 kOhm um for its NMOS alone).
      - risks settling and THD at ss_cold
      - Gates are sized on the 21.9 kOhm um figure, from the switches' own testbench on the schematic.
-     - thd and passband_gain at ss_cold; a switch settling row is not built yet (signoff/pending)
+     - thd and passband_gain at ss_cold; the tg_settling row (at ss_cold)
 
 Change after the review
 -----------------------
