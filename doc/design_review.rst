@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through
 it by hand and with small charge-equation models, and reported only faults they could show. A second set of
-cases came from a later reading of the plan and the specification. The table below keeps every case that held,
-with the fix taken and the test or run that covers it. No limit of the specification was eased.
+cases came from a later reading of the plan and the specification, and a third from two readings of the changed
+plan and the first netlists, worked with the project's charge model and trim search. The tables below keep every
+case that held, with the fix taken and the test or run that covers it. No limit of the specification was eased.
 
 Review of the plan
 ------------------
@@ -103,7 +104,7 @@ continuous input and found no fault that loses margin. Its figures, all from han
   from K6, so 1 fF adds 0.13 dB at 500 kHz. The layout must route it symmetrically, and the extracted ratio must
   be checked.
 
-The plan's text still gives the switched form with its ratios and the 18/A figure.
+The k6_ratio row holds that ratio on the drawn block.
 
 Second set of cases
 -------------------
@@ -125,14 +126,21 @@ Second set of cases
    * - Only the capacitors and switches of the high-Q biquad are drawn, so its OTAs and CMFBs never see layout
        parasitics at the folding nodes and inputs, which set its margin, settling and offset.
      - hides layout effects in the most sensitive section
-     - The drawn block is to be the whole biquad_hq with its OTAs and CMFBs. No layout exists yet.
-     - not built yet (signoff/pending, layout)
+     - biquad_hq is drawn whole, with its OTAs and CMFBs, by the layout script (``make layout``). Every row of
+       the filter runs on its extracted netlist, and the hq_response bench simulates the extracted block alone
+       against its charge model. ``make ota-offset`` compares the offset spread of a drawn OTA with the
+       schematic's.
+     - DRC and LVS of biquad_hq, hq_gain and k6_ratio at every corner, every row of the filter, the ota-offset
+       target (outside CI)
    * - No bench measured the trim span. A dead weight-8 branch still lets the 8 mismatch samples pass, and the
        res-low span is never simulated.
      - hides a broken or short DAC
-     - The trim_span bench measures the output shift at codes +15 and -15 from code 0 at every corner, and
-       the trim bench checks the step found by each search. A check of every magnitude step is still to come.
-     - trim_span_positive, trim_span_negative, trim_step; monotonic steps not built yet (signoff/pending)
+     - The trim_span bench measures the output shift at codes +15 and -15 from code 0 at every corner, and the
+       trim bench does the same in every mismatch sample. The trim DAC's DC bench sweeps every code from -15 to
+       +15 and reports the smallest step between neighbouring codes in LSB, which a dead or weak branch pulls
+       below half an LSB.
+     - trim_span_positive and trim_span_negative, trim_span_positive_samples and trim_span_negative_samples,
+       trim_monotonic and trim_monotonic_samples, trim_step
    * - The ADC must sample in one phase, but the top has no phase output and the plan did not say which clk
        level makes it.
      - risks -44 dB near 2.4 MHz at ff_cold
@@ -143,5 +151,99 @@ Second set of cases
        the model's SNDR has no noise. The 100 fF capacitors of section1 alone limit a 0.8 Vpp tone to about
        64 dB.
      - missing datasheet figure, optimistic SNDR
-     - A make target is to combine each OTA's .noise with the kT/C of every switched capacitor.
+     - A make target is to combine each OTA's .noise with the kT/C of every switched capacitor. Each OTA's
+       noise must be integrated over its closed-loop bandwidth (about 220 MHz) and folded by the sampling,
+       because integrating it over the passband alone understates its share by about 16 dB.
      - not built yet (signoff/pending, noise estimate)
+
+Cases from the drawn block and the CI budget
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The CPU plan did not add up. Its own column came to far more than the total it claimed, the planted
+       faults rerun their rows at every corner, and the extracted block was left out, so CI would run past its
+       limit on a two-core machine.
+     - blocks CI on a two-core machine
+     - The budget must come from measured rates. The planted layout fault is caught by LVS, so it needs no
+       simulation, and the 27 C hold is one more step of the search run. The cause of the slow ff_cold runs has
+       not been looked into yet (README, run time).
+     - the run-time table in the README, which is from a run before biquad_hq was drawn, and CI's own time
+   * - The stability bench broke each loop between an OTA output and its network inside a section. In the
+       drawn biquad_hq those nodes are inner nets of one flat extracted subcircuit, so four of the ten margins
+       would have come from the schematic.
+     - hides a fault in the loops that the layout changes most
+     - The stability bench writes a copy of the netlist in which the output devices of each OTA drive a node of
+       their own, in the extracted biquad_hq as in the schematic sections, and probes between that node and
+       the network. Ports for those nodes were planned first and dropped, because they leave the drawn block
+       open (see below).
+     - dm_phase_margin and cm_phase_margin with biquad_hq extracted, ``test_every_ota_gets_its_own_nodes``
+   * - LVS of the whole biquad_hq would meet the ideal wire loads that the shared leaf cells (ota, cmfb, tg,
+       nswitch) carried on their ports. LVS refuses them, but section1 and biquad_lq still need those loads.
+     - blocks LVS and every extracted row
+     - The leaf cells hold devices only. The loads on their ports are placed in the schematic sections that
+       instantiate them, and a load on an inner net is reached through a port (the folding nodes of biquad_lq's
+       output OTA). biquad_hq takes its loads from extraction.
+     - LVS of biquad_hq, the rows of section1 and biquad_lq on the schematic
+   * - The trim register had no clock in the module and no rule between the load from non-volatile storage and
+       sle. With sclk and sle idle the code never loads, a load on the rising edge of nv_valid misses a warm
+       reset, and a load that follows the level of nv_valid overrides every tester write, so the search sees
+       one offset and programs a wrong code. Every transistor run drove trim4 to trim0 from ideal sources.
+     - defeats the production trim in the module
+     - The register must run on clk, with sle and nv_valid synchronised to it. A loaded flag cleared by reset
+       lets nv_code load once while nv_valid is high, before or after reset is released, and a later sle edge
+       wins. sclk to clk is a clock-domain crossing in the flow. The trim and startup benches must drive the DAC
+       through the register. The register is not built yet, and the benches still drive the DAC from sources.
+     - not built yet (signoff/pending, trim register): logic_bench, logic_reset and the flow rows
+   * - A stray of up to about 2 fF on K6 failed no row. A stray from a second output to the first virtual
+       ground of the same half adds about 0.13 dB at 500 kHz for each femtofarad. The window of hq_gain, less
+       the finite-gain error, still admits such a stray while the in-band peak rises to almost +0.3 dB. The
+       mirrored halves make the two strays equal, not zero.
+     - loses margin
+     - A row of the project's own holds K6 to CA as extracted within 1% of the design ratio. Each second-output
+       track that crosses the vg1 spine of its own half runs on across the other half's, so that each first
+       virtual ground is crossed by both second outputs alike (biquad_hq layout, track plan).
+     - k6_ratio, read from the extracted netlist by the hq_response bench at every corner,
+       ``test_k6_counts_strays_of_both_outputs``
+   * - At the measured simulator rates the CPU column still did not close. The eight trim samples cost more than
+       planned, a monotonic check in the span bench would double its time, and a model fault caught on a model
+       figure would rerun the whole model bench at four corners.
+     - blocks CI on a two-core machine
+     - The monotonic steps come from the trim DAC's DC bench, which takes seconds. The planted model fault is
+       to be aimed at the ota_gain row and waits for the model. Smooth tone envelopes were tried on the
+       stopband, thd and psrr records and dropped, because the start of the run rings the high-Q pole and THD
+       moved by 4.4 dB (design-failure note on the smooth tone envelope). Those records keep their length.
+     - trim_monotonic and trim_monotonic_samples, the run-time table in the README. The model fault is not
+       built yet (signoff/pending, model fault).
+   * - The trim sample read the wrong code, input and clock. Taking the last search step as the 27 C hold
+       printed the offset of M + 1 when M was chosen, in about half of all parts. Raising vdd alone to 1.98 V
+       left the input sources below mid-supply and the clock at 1.62 V. The span codes, 30 codes apart, read
+       low after 3 us. After each reset a register restarts at code 0.
+     - loses margin on offset_trimmed and the span rows
+     - The trim bench steps to the chosen code before the hold when the last probe was another code. It moves
+       the supply, the input common mode and the clock's amplitude together, reads each span code 6 us after
+       it is set, and sets the code again after each reset. The reload through nv_code and nv_valid waits for
+       the trim register.
+     - the code that the trim bench prints with each held offset, offset_trimmed, trim_span_positive_samples
+       and trim_span_negative_samples. The reload is not built yet (signoff/pending, trim register).
+   * - With the OTA outputs of biquad_hq brought out as ports, the drawn block was open. Its OTAs reached their
+       capacitors only through a SPICE node, so the layout signed off was not the block that is integrated, and
+       the coupling from the second OTA's own drain wiring to vg1 fell outside the K6 figure. Read in
+       femtofarads, a 1% K6 row would also fail at three corners from the MIM's own spread.
+     - loses margin, blocks the K6 row
+     - Every connection of biquad_hq is drawn in metal, and the block has the 20 ports of its schematic. The
+       stability bench makes its own probe nodes (see above). K6 is held as a ratio to CA, both extracted at
+       the corner, with every net of the second output counted.
+     - LVS of biquad_hq, dm_phase_margin and cm_phase_margin on the extracted block, k6_ratio
+   * - The trim DAC's step target admitted samples that fail the span rows. A sample at 1.62 mV a step passes a
+       step row of 1.6 to 2.4 mV but spans only 24.3 mV at code 15.
+     - blocks a row of the project's own
+     - Every sample's step is held within 1.75 to 2.3 mV, so that 15 steps span at least 25 mV and half a step
+       keeps the quantisation term of the offset budget within 1.15 mV.
+     - trim_step, trim_span_positive_samples and trim_span_negative_samples in the mismatch run
