@@ -172,9 +172,10 @@ Cases from the drawn block and the CI budget
        limit on a two-core machine.
      - blocks CI on a two-core machine
      - The budget must come from measured rates. The planted layout fault is caught by LVS, so it needs no
-       simulation, and the 27 C hold is one more step of the search run. The cause of the slow ff_cold runs has
-       not been looked into yet (README, run time).
-     - the run-time table in the README, which is from a run before biquad_hq was drawn, and CI's own time
+       simulation, and the 27 C hold is one more step of the search run. The slow ff_cold runs came from clock
+       drivers about ten times too large for their lines, which were resized; the rest of the difference at
+       -40 C lies in the simulator's iterations (design failures, clock drivers at ff_cold).
+     - the run-time table in the README, from a clean-clone CI run, and CI's own time
    * - The stability bench broke each loop between an OTA output and its network inside a section. In the
        drawn biquad_hq those nodes are inner nets of one flat extracted subcircuit, so four of the ten margins
        would have come from the schematic.
