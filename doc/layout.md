@@ -108,7 +108,7 @@ layout.
 | DRC, Magic's full rules | 0 errors |
 | LVS | match: 132 devices and 56 nets after parallel devices are merged, 20 ports |
 | Planted fault (tests/faults/layout_vg_switch_phase.patch) | caught by LVS |
-| Verdict | SIGNOFF OPEN, only hq_gain, whose hq_response bench is not merged yet |
+| Verdict of that run | SIGNOFF OPEN, only hq_gain, whose hq_response bench was not merged at that commit |
 
 | Extracted wiring capacitance | P half | N half |
 |---|---|---|
@@ -127,4 +127,26 @@ grounds are equal in the two halves to within 0.001 fF (at most 0.41 fF, to p1b)
 
 Note that each OTA output carries about 140 to 170 fF of wiring, against the 13 fF that the schematic's wire
 loads assumed. The outputs run from the OTAs at the ends of the block to both arrays and to the switches in the
-middle. The drawn block is only judged on this load once the hq_response bench simulates its extracted netlist.
+middle. The hq_response bench simulates the extracted netlist with this load, and hq_gain and k6_ratio are
+judged on it.
+
+## Offset spread of the drawn OTA
+
+The extracted netlist writes each finger of a split device as a device of its own, with no m=, so every finger
+draws its own mismatch. The kit's threshold mismatch divides one slope by the square root of l, w and mult, so
+14 fingers of 10 um have the same spread as one device of 140 um, and the split does not change the expected
+offset spread. `make ota-offset` runs the first OTA of biquad_hq alone at tt, schematic and extracted, in unity-gain
+feedback (a DC servo from its output difference to its inputs, at the input common mode), with the bias
+generator at the same seed, and prints the input offset of each mismatch sample. Run with 30 samples
+(`python3 -m filtertools.ota_offset --samples 30 --jobs 2`) on commit ded04fb:
+
+| Netlist | Mean | Standard deviation | Range |
+|---|---|---|---|
+| Schematic | -0.56 mV | 1.74 mV | -4.92 to +1.73 mV |
+| Extracted | +0.04 mV | 2.08 mV | -3.21 to +4.82 mV |
+
+The ratio of the variances is 1.43, below the 2.1 that a two-sided test at 5% would need with 29 and 29 degrees
+of freedom, so the two spreads do not differ at this sample size. Without mismatch (`--nominal`, same commit) both
+netlists give 0.000 mV.
+A sample of one netlist is not the same draw as the sample of the same seed in the other, because the devices
+are numbered differently, so only the spreads can be compared.
