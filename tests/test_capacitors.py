@@ -138,3 +138,12 @@ def test_netlists_hold_what_the_script_writes(designed):
         block = re.search(re.escape(capacitors.BEGIN) + ".*?" + re.escape(capacitors.END), text, re.S)
         assert block, name
         assert block.group(0) == "\n".join(capacitors.netlist_lines(prefix, farads, network)), name
+
+
+def test_report_prints_plain_numbers(designed, capsys):
+    network, farads = designed
+    capacitors.report(network, farads)
+    text = capsys.readouterr().out
+    assert "np." not in text and "None" not in text
+    assert re.search(r"^  hq_ca +250\.\d\d +\d+ units \+ [\d.]+ x [\d.]+ um$", text, re.M)
+    assert re.search(r"^  s1_c1 +50\.00 +1 units \+ no rectangle$", text, re.M)
