@@ -30,7 +30,8 @@ bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 # every block testbench at one corner: make blocks CORNER=ss_hot
-BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+# ota_offset is left out because it is no bench of the configuration; make ota-offset runs it
+BLOCKS := $(filter-out ota_offset,$(basename $(notdir $(wildcard benches/blocks/*.sp))))
 blocks: setup
 	@failed=""; for block in $(BLOCKS); do \
 		echo "== $$block at $(or $(CORNER),tt)"; \
