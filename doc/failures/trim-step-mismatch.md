@@ -17,11 +17,19 @@ spreads by 1.5% with the ideal source. The smallest step over 8 samples is 0.965
 OTA pair's gm times the replica input stays within 0.5% from -40 to 125 C at tt, and moves by -3% at ss and
 +2.6% at ff (it was -7% and +5%).
 
-With the bias generator's itrim the LSB spreads by 4.6%, because that copy of iref spreads by 3.0% and counts 1.6
-times in the step, through the resistor current and the replica tail. The DAC cannot take this out. Single runs
-of the search's first step on the whole filter (schematic, tt, this DAC) read 1.916, 2.034, 2.046 and 2.398 mV in
-samples 3, 8, 6 and 4. In sample 4 itrim is 6.6% high and the LSB 13% high, so that sample stays above 2.3 mV
-until the itrim copy in the bias generator matches to about 1%.
+With the bias generator's itrim the LSB spread by 4.6%, because that copy of iref spread by 3.0% and counted 1.6
+times in the step, through the resistor current and the replica tail. The DAC cannot take this out. itrim came
+from two sinks at the OTA's current density, so the bias generator now takes iref into one long NMOS diode
+(W = 6, L = 12 um), copies it once to a PMOS diode that feeds its internal reference, and copies it once more as
+itrim. In the DAC's own testbench with the bias generator (schematic, tt, 30 samples, commit ded04fb) the LSB
+then spreads by 1.26%.
+
+The whole filter then gave search steps of 2.12 to 2.30 mV in seven of the 8 samples at tt (schematic DAC, commit
+ded04fb), too close to the 2.3 mV limit. The step copy XNC was narrowed from W = 8.26 to 7.68 um, so the LSB falls
+from 940 to 873 nA at tt. With it the trim bench gives steps of 1.955 to 2.135 mV over the 8 samples, spans of
+29.0 to 31.6 mV at code +15 and -28.6 to -32.5 mV at code -15, and the span bench gives +27.0 and -27.1 mV at
+ff_cold, the corner with the smallest step (`signoff sim signoff/filter.toml trim --corner tt --samples 8` and
+`trim_span --corner ff_cold`, this DAC with biquad_hq extracted, on a copy of commit 1978999).
 
 The search reads each step 3 us after the code changes, when the output has covered 94% of it. The output is
 within 0.2% after 6 us (one settling run at tt, schematic). The span rows read code -15 after a 30-code jump, so
