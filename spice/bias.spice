@@ -40,9 +40,9 @@ XMNCS nnc nncg vss vss sky130_fd_pr__nfet_01v8 w=4.71 l=1 ad=1.3659 as=1.3659 pd
 XMPCM1 pcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 15 uA, half the PMOS source
 XMPCM2 vbcm vbpc pcm vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMCMC vbcm vbnc foldr vss sky130_fd_pr__nfet_01v8 w=12 l=0.6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half the NMOS cascode
-XMCMT tr vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25.6 l=2 ad=7.424 as=7.424 pd=51.78 ps=51.78 $ 40 uA, half of one tail half
+XMCMT tr vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 50 uA, half of one tail half
 XMCMI foldr foldr tr vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.6 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of one input device
-XMCMN foldr vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 45 uA, half the vbn sink
+XMCMN foldr vbn vss vss sky130_fd_pr__nfet_01v8 w=24.45 l=1 ad=7.0905 as=7.0905 pd=49.48 ps=49.48 $ 55 uA, half the vbn sink
 XMCM foldr vbcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, half the cmfb device
 
 * trim DAC reference, the second copy of the reference diode

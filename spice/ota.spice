@@ -3,17 +3,17 @@
 .subckt ota inp inn outp outn cmfb trimp trimn vbn vbnc vbp vbpc vbt vdd vss
 
 * tail
-XMT tail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=102.4 l=2 ad=29.696 as=29.696 pd=205.38 ps=205.38 $ 160 uA, L=2 so it copies vbt without a cascode
+XMT tail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 200 uA for the output OTA's settling on large steps, L=2 so it copies vbt without a cascode
 
 * input pair
-XM1 trimn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.6 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ 80 uA, gm near 0.95 mS at ss_hot for the output stage, L=0.6 for less gate capacitance than W=100 L=0.8
+XM1 trimn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.6 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ 100 uA, gm near 1.1 mS at ss_hot for the output stage, L=0.6 for less gate capacitance than W=100 L=0.8
 XM2 trimp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.6 ad=40.6 as=40.6 pd=280.58 ps=280.58
 
 * folding sinks, a small part on cmfb
 * The folding node sets the second pole, so the sinks are kept at L=1: the old W=160 L=4 sinks put 0.7 pF there.
-XMSP1 trimp vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 90 uA, W/L=40 keeps it saturated near 0.27 V
+XMSP1 trimp vbn vss vss sky130_fd_pr__nfet_01v8 w=48.9 l=1 ad=14.181 as=14.181 pd=98.38 ps=98.38 $ 110 uA, W/L=49 keeps it saturated near 0.27 V
 XMSP2 trimp cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, short and small to keep the cmfb node light
-XMSN1 trimn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMSN1 trimn vbn vss vss sky130_fd_pr__nfet_01v8 w=48.9 l=1 ad=14.181 as=14.181 pd=98.38 ps=98.38
 XMSN2 trimn cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NMOS cascodes
