@@ -64,10 +64,10 @@ Review of the plan
    * - The output OTA sees 1.32 pF at a feedback factor of 0.46, not 1 pF, and at 0.5 mS it settles to only
        1e-3 in 40 ns.
      - loses margin
-     - The OTA has an input pair of W = 140, L = 0.6 um on a 160 uA tail. Its block bench (not in CI) gave 45 ppm
-       of error 40 ns after a 0.2 V step at ss_hot with 1.1 pF plus the feedback network at 0.45, which is
-       about 1.35 pF in all, and 264 ppm with 1.35 pF on top of the network.
-     - passband_gain; the ota_settling row (at ss_hot, on the pending list)
+     - The OTA has an input pair of W = 140, L = 0.6 um on a 200 uA tail. In its own network with the 1 pF ADC
+       input (benches/blocks/ota_settling.sp) it settles to 38 ppm 40 ns into phase 1 at ss_hot after a
+       full-scale step, schematic. The error follows the input pair's gm, not the slew of the PMOS sources.
+     - passband_gain; the ota_settling row (at ss_hot)
    * - The stability bench held only the integrating phase. In the hold phase biquad_lq's first OTA sees a
        feedback factor of 0.79 and 10% more load.
      - hides a real margin

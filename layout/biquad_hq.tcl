@@ -198,7 +198,7 @@ proc ota_pair {i vp vn} {
         [list [list {*}$pair $vn tail$i fold${i}_n] [list {*}$pair $vn tail$i fold${i}_n]] \
         [list [list {*}$pair $vp tail$i fold${i}_p] [list {*}$pair $vp tail$i fold${i}_p]] \
         {pfet_01v8_lvt dummy 10 0.6 2 vdd vdd vdd} \
-        [list pfet_01v8_lvt tail 12.8 2 4 vbt vdd tail$i] \
+        [list pfet_01v8_lvt tail 16 2 4 vbt vdd tail$i] \
         [list pfet_01v8_lvt cmfb 0.42 0.35 1 p1b vcmo rt${i}_p] \
         [list pfet_01v8_lvt cmfb 0.42 0.35 1 p1b vbcm rb${i}_p]
 }
@@ -213,7 +213,7 @@ proc ota_load {i out} {
 # OTA NMOS row: folding sinks and cascode, then the CMFB's NMOS switches
 proc ota_nmos {i out} {
     list \
-        [list nfet_01v8 sink 10 1 4 vbn vss fold${i}_p] \
+        [list nfet_01v8 sink 12.225 1 4 vbn vss fold${i}_p] \
         [list nfet_01v8 sink 4 0.5 1 cmfb$i vss fold${i}_p] \
         [list nfet_01v8 cascode 6 0.6 4 vbnc fold${i}_p $out] \
         [list nfet_01v8_lvt cmfb 0.42 0.15 1 p1 vcmo rt${i}_p] \

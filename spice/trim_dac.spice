@@ -22,7 +22,7 @@ XRB db rtop rtail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=8 ad=40.6 as=40.6 pd=2
 XND db db vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4.3 uA, long, for 0.3% of mirror error on the current it subtracts
 XNM da db vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNS da da vss vss sky130_fd_pr__nfet_01v8 w=9.4 l=16 ad=2.726 as=2.726 pd=19.38 ps=19.38 $ 3.2 uA, near the density of XND
-XNC step da vss vss sky130_fd_pr__nfet_01v8 w=7.68 l=16 ad=2.2272 as=2.2272 pd=15.94 ps=15.94 $ sets the LSB, 0.87 uA at tt: about 2.07 mV a step at the output, 29 mV at code 15 at ff_cold
+XNC step da vss vss sky130_fd_pr__nfet_01v8 w=9.12 l=16 ad=2.6448 as=2.6448 pd=18.82 ps=18.82 $ sets the LSB, 1.04 uA at tt: about 2.06 mV a step at the output
 
 * step diode, three units, so each copy is a third of the step
 XPSA step step vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -28,16 +28,16 @@ routing channel above it.
 
 The OTA input pair is drawn ABBA across the axis: 7 fingers of 10 um a segment, so each device is two segments
 of 70 um, with a 2-finger dummy at each outer end whose gate, source and drain sit on vdd. The tail is split
-into two halves of 4 x 12.8 um, one each side. The larger devices are split into fingers as below; LVS merges
+into two halves of 4 x 16 um, one each side. The larger devices are split into fingers as below; LVS merges
 them back into the schematic's devices.
 
 | Device | Schematic | Drawn, each half |
 |---|---|---|
 | Input pair (M1, M2) | 140 / 0.6 | 2 x (7 x 10) / 0.6 |
-| Tail (MT) | 102.4 / 2 | 4 x 12.8 / 2 |
+| Tail (MT) | 128 / 2 | 4 x 16 / 2 |
 | PMOS cascode (MCPP) | 160 / 1 | 8 x 20 / 1 |
 | PMOS source (MPP) | 120 / 2 | 6 x 20 / 2 |
-| Folding sink (MSP1) | 40 / 1 | 4 x 10 / 1 |
+| Folding sink (MSP1) | 48.9 / 1 | 4 x 12.225 / 1 |
 | NMOS cascode (MCNP) | 24 / 0.6 | 4 x 6 / 0.6 |
 
 Every other device is drawn as written in its schematic, with one finger. Each MOS row has a substrate or well
