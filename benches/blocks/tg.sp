@@ -40,9 +40,10 @@ save v(k5) v(sum2) v(vcmo) v(vcmi) v(p2e) v(p2) v(vdd)
 tran 0.1n 400n 0 0.2n
 
 * charge error just before p2e starts to fall in the third period, against the 0.3 V it started from
+* p2 rising kicks p2e about 2 mV below the supply, so its fall is found 20 mV down.
 * The injection of the falling edge is the same in both halves, so it is left out.
 let top = 0.9*v(vdd)[0]
-let edge = v(vdd)[0] - 2m
+let edge = v(vdd)[0] - 20m
 meas tran rise2 when v(p2)=$&top rise=3
 meas tran fall2 when v(p2e)=$&edge fall=1 td=$&rise2
 let sample = fall2 - 0.5n

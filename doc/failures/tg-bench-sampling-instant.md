@@ -10,3 +10,9 @@ halves and is left to the common-mode feedback.
 The same testbench at first tied the cores' CMFB outputs to vcmi in its phase-line load. Their refresh
 capacitors then moved charge from vcmo to vcmi every period and pulled vcmo 19 mV low. Those ports now sit on
 vcmo.
+
+Once the clock drivers were made smaller, the testbench failed at the crossing of ss, 125 C, 1.62 V and low
+resistors and capacitors (`make crossings` on commit d0b7b83). There p2e reaches the supply slowly, and the rising
+p2 kicks it 2.2 mV back down, so the 2 mV threshold found that kick as the fall and read the charge before p2 had
+closed (1.06e6 ppm). The fall is now found 20 mV below the supply, 13 ps into the edge at that crossing, and the
+ss_cold figure is unchanged at 134 ppm.
