@@ -18,13 +18,12 @@ not set this error, so the time constant, which follows the input pair's gm, is 
 
 ## Attempts
 
-The bench does not run at commit 1978999 as it stands, because its phase loads instantiate hq_core, which left
-library.cells when biquad_hq was listed with its layout. The settling figures are therefore from a copy of commit
-1978999 with hq_core added back to library.cells and the attempt's sizes in the OTA and the bias block, run with
-`signoff sim signoff/filter.toml ota_settling --corner ss_hot -j 1`. The gain figures are from
-`signoff sim signoff/filter.toml ota --corner <corner> -j 1` on commit 1978999 with the same sizes, given below for
-ss_hot, tt, ss_cold and ff_cold. Unchanged, the copy gives 141 ppm (54, 61, 94, 120 and 141 ppm for steps of 35,
-86, 121, 142 and 151 mV) and 59.38, 64.50, 65.59 and 66.22 dB.
+The settling figures are from a copy of commit 1978999 with the attempt's sizes in the OTA and the bias block, run
+with `signoff sim signoff/filter.toml ota_settling --corner ss_hot -j 1`. On that commit the bench stopped at an
+unknown hq_core, which had left library.cells when biquad_hq was listed with its layout, so the copy put hq_core
+back there. The gain figures are from `signoff sim signoff/filter.toml ota --corner <corner> -j 1` on commit
+1978999 with the same sizes, given below for ss_hot, tt, ss_cold and ff_cold. Unchanged, the copy gives 141 ppm
+(54, 61, 94, 120 and 141 ppm for steps of 35, 86, 121, 142 and 151 mV) and 59.38, 64.50, 65.59 and 66.22 dB.
 
 The first attempt put 40 uA in place of 30 uA in each PMOS source and cascode at the same current density. The
 sources became W = 320, L = 4 um, since at W = 160, L = 2 um the gain fell to 57.8 dB at ss_hot. The PMOS cascodes
@@ -46,6 +45,10 @@ replica at W = 28.8 and 22.2 um. It gives 71 ppm and 59.60, 64.71, 65.81 and 66.
 ## Fix
 
 The second attempt's sizes are kept, since they meet both rows with the larger margin. They cost 40 uA in each of
-the five OTAs, about 0.36 mW at 1.8 V. The power, stability and trim rows have not been run with them, and the
-drawn biquad_hq still has the old tail and sinks. The ota_settling row stays on the pending list until its bench
-runs in the sign-off configuration again.
+the five OTAs, about 0.36 mW at 1.8 V. biquad_hq is drawn with them (the tail as two halves of 4 x 16 um, each
+folding sink as 4 x 12.225 um). The three block benches that load the phase lines now include hq_core
+themselves, and in the sign-off configuration the settling bench gives 38.0 ppm at ss_hot (`signoff sim
+signoff/filter.toml ota_settling --corner ss_hot`, commit d0b7b83).
+
+The larger gm also lowers the trim DAC's step at the output by about 16%, so the DAC's step copy was widened to
+bring it back near 2.06 mV (see Trim step spread by mismatch).

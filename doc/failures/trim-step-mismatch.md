@@ -31,6 +31,12 @@ from 940 to 873 nA at tt. With it the trim bench gives steps of 1.955 to 2.135 m
 ff_cold, the corner with the smallest step (`signoff sim signoff/filter.toml trim --corner tt --samples 8` and
 `trim_span --corner ff_cold`, this DAC with biquad_hq extracted, on a copy of commit 1978999).
 
+The output OTA's tail then went from 160 to 200 uA for its settling. The larger gm of the input pair lowered the
+step at the output by about 16% (span +26.0 and -26.1 mV at tt, `trim_span --corner tt`), so XNC was widened to
+W = 9.12 um, an LSB of 1038 nA at tt. On commit d0b7b83 the trim bench gives steps of 1.953 to 2.126 mV over the 8
+samples at tt and spans of 29.7 to 31.5 mV and -28.9 to -32.7 mV, and the span bench gives +30.9 and -31.0 mV at
+tt and +26.9 and -27.0 mV at ff_cold.
+
 The search reads each step 3 us after the code changes, when the output has covered 94% of it. The output is
 within 0.2% after 6 us (one settling run at tt, schematic). The span rows read code -15 after a 30-code jump, so
 they read the negative span about 6% below the positive one, with this DAC and with the last one.
