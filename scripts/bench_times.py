@@ -30,8 +30,9 @@ def main(argv=None):
         runs = {run.name: run_seconds(run) for run in sorted(bench.iterdir()) if run.is_dir()}
         times = list(runs.values())
         typical = runs.get("tt", runs.get("tt_sample_1"))
+        typical = "-" if typical is None else f"{typical:.0f}"
         total += sum(times)
-        print(f"| {bench.name} | {len(times)} | {typical:.0f} | {statistics.mean(times):.0f} | {max(times):.0f} |")
+        print(f"| {bench.name} | {len(times)} | {typical} | {statistics.mean(times):.0f} | {max(times):.0f} |")
     print(f"total of all runs: {total / 60:.1f} min", file=sys.stderr)
 
 

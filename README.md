@@ -25,35 +25,47 @@ whose offset reaches the output.
 
 ## Results
 
-The figures below come from `signoff run signoff/filter.toml` on commit 2a02020, run on the development machine
-on 2026-12-24. Every figure is from the schematic with estimated wire loads; nothing is drawn or extracted yet. The
-worst value over the four corners is given, and over the 8 fixed-seed mismatch samples at tt where the row
-names samples.
+The figures below come from the CI run of a clean clone of commit d8d45fe (`.ci/run` with an empty HOME on the
+development machine, 2026-12-24), which ended green with SIGNOFF PASS for biquad_hq and SIGNOFF OPEN for the
+filter, every open row being on signoff/pending. Every row of the filter runs with biquad_hq from its extracted
+layout (capacitance) and the other blocks from their schematics with estimated wire loads. The rows of the block
+testbenches (trim DAC, OTA, switch) run on schematics alone. The worst value over the four corners is given, and
+over the 8 fixed-seed mismatch samples at tt where the row names samples.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Passband gain at 125, 250, 375, 500 kHz, typical | -0.5 to 0.5 dB | -0.181 dB | tt | met |
-| Passband gain at 125, 250, 375, 500 kHz | -0.5 to 0.5 dB | -0.254 dB | ss_hot | met |
-| Gain at 1.0 and 1.25 MHz | at most -44 dB | -51.80 dB | ff_cold | met, and the -50 dB stretch |
-| Gain at 1.75 and 2.375 MHz (own row) | at most -44 dB | -50.28 dB | ff_cold | met |
-| THD, 100 kHz at 0.8 Vpp differential | at most -60 dBc | -72.5 dBc | ss_cold | met, and the -70 dBc stretch |
-| Offset after trim, -40 to 125 C, 1.62 to 1.98 V | -5 to 5 mV | 2.66 mV | tt, sample 2 | met |
-| Offset before trim | reported (-25 to 25 mV) | 20.2 mV | tt, sample 4 | reported |
-| Rejection of 100 kHz supply ripple | at least 40 dB | 61.6 dB | tt, sample 7 | met |
-| Power at typical | at most 5 mW | 2.27 mW | tt | met |
-| Differential phase margin, every OTA, both switch states | at least 60 deg | 67.5 deg | ss_cold | met |
-| Common-mode phase margin, every OTA | at least 45 deg | 83.9 deg | ff_cold | met |
-| Start-up from a 1 us supply ramp | at most 5 us | 3.60 us | ss_cold | met |
-| Trim span at code +15 and -15 (own rows) | at least 25 mV each way | 27.3 and -25.5 mV | ff_cold | met |
-| Trim step, from the search (own row) | 1.6 to 2.4 mV | 1.01 mV | tt, sample 2 | missed |
-| Model agreement, logic, flow | | | | not built |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Passband gain at 125, 250, 375, 500 kHz, typical (function_tt) | -0.5 to 0.5 dB | -0.177 dB | tt | filter, biquad_hq extracted | met |
+| Passband gain at 125, 250, 375, 500 kHz (passband_gain) | -0.5 to 0.5 dB | -0.246 dB | ss_hot | filter, biquad_hq extracted | met |
+| Gain at 1.0 and 1.25 MHz (stopband_gain) | at most -44 dB | -51.45 dB | ff_cold | filter, biquad_hq extracted | met, and the -50 dB stretch |
+| Gain at 1.75 and 2.375 MHz (stopband_extra, own row) | at most -44 dB | -50.18 dB | ff_cold | filter, biquad_hq extracted | met |
+| THD, 100 kHz at 0.8 Vpp differential (thd) | at most -60 dBc | -75.2 dBc | ss_cold | filter, biquad_hq extracted | met, and the -70 dBc stretch |
+| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | 3.82 mV | tt sample 1, 125 C, 1.62 V | filter, biquad_hq extracted | met |
+| Offset before trim (offset_untrimmed) | reported, -25 to 25 mV | -13.8 mV | tt sample 1 | filter, biquad_hq extracted | reported |
+| Rejection of 100 kHz supply ripple (psrr) | at least 40 dB | 46.9 dB | tt sample 5 | filter, biquad_hq extracted | met |
+| Power at typical (power_tt) | at most 5 mW | 2.71 mW | tt | filter, biquad_hq extracted | met |
+| Differential phase margin, every OTA, both switch states (dm_phase_margin) | at least 60 deg | 65.4 deg | ss_cold | filter, biquad_hq extracted | met |
+| Common-mode phase margin, every OTA (cm_phase_margin) | at least 45 deg | 81.6 deg | ss_hot | filter, biquad_hq extracted | met |
+| Start-up from a 1 us supply ramp (startup) | at most 5 us | 2.75 us | ss_cold | filter, biquad_hq extracted | met |
+| Trim step from the search (trim_step, own row) | 1.75 to 2.3 mV | 1.953 to 2.126 mV | tt samples 8 and 5 | filter, biquad_hq extracted | met |
+| Trim span at code +15 and -15, every sample (own rows) | at least 25 mV each way | 29.7 and -28.9 mV | tt sample 6 | filter, biquad_hq extracted | met |
+| Trim span at code +15 and -15 (own rows) | at least 25 mV each way | 26.9 and -27.0 mV | ff_cold | filter, biquad_hq extracted | met |
+| Smallest trim DAC step (trim_monotonic, own rows) | at least 0.5 LSB | 0.986 LSB, 0.960 LSB in the samples | ss_cold, tt sample 7 | trim DAC and bias | met |
+| OTA gain over 0.3 V a side (ota_gain, own row) | at least 59 dB | 59.78 dB | ss_hot | OTA and bias | met |
+| Output OTA settling 40 ns into phase 1 (ota_settling, own row) | at most 100 ppm | 38.0 ppm | ss_hot | biquad_lq and its load | met |
+| Switch settling to vcmo (tg_settling, own row) | at most 1000 ppm | 134 ppm | ss_cold | one K5 branch | met |
+| biquad_hq alone against its charge model (hq_gain) | -0.2 to 0.2 dB | +0.092 dB | ff_cold | biquad_hq extracted | met |
+| K6 to CA as extracted (k6_ratio, own row) | within 1% of 0.1998 | +0.37% | ff_cold | biquad_hq extracted | met |
+| Model agreement, logic, flow | | | | | not built |
+
+biquad_hq is clean in DRC and matches its schematic in LVS in the same run, and the planted faults of both
+configurations were caught.
 
 ![Response](doc/response.png)
 
 The line is the charge model of the capacitor script at tt with ideal OTAs and the 3.9 MHz anti-alias RC. The
-points are the transistor-level gains of the passband and stopband records of the same run (`make plots` draws
-the figure again from the last run). The transistor passband lies 0.1 to 0.2 dB below the model, mostly from the
-OTAs' finite gain.
+points are the transistor-level gains of the passband and stopband records of the CI run of commit d8d45fe
+(`make plots` draws the figure again from the last run). In the passband the points lie within 0.25 dB of the
+model, and below it at 125 and 500 kHz, mostly from the OTAs' finite gain (doc/passband-budget.md).
 
 Open items, with their reasons, are listed in signoff/pending, which CI prints. The in-band noise figure is not
 computed yet.
@@ -77,7 +89,8 @@ make test
 ```
 
 Both commands install the Python packages they need (requirements.txt). CI runs `.ci/run`, which calls
-`make test` and then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+`make test`, draws biquad_hq with `make layout`, then runs `signoff run` on each configuration in signoff/ and
+prints signoff/pending.
 
 ## Ports
 
@@ -88,7 +101,7 @@ Both commands install the Python packages they need (requirements.txt). CI runs 
 | clk | in | 10 MHz clock, 50% duty cycle; phase 1 is clk high |
 | iref | in | 10 uA reference current into the pin |
 | trim4 | in | trim sign: 1 moves the output negative |
-| trim3 to trim0 | in | trim magnitude, about 2 mV of output a step at tt without mismatch (30.5 mV at code +15) |
+| trim3 to trim0 | in | trim magnitude, about 2.06 mV of output a step at tt without mismatch (30.9 mV at code +15) |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 The output is exact at the end of phase 1, when biquad_lq's output integrator has taken its charge. The ADC must
@@ -116,30 +129,46 @@ clk and measure gain and harmonics by coherent DFT.
 | ss_cold | ss | 1.62 V | -40 C | high |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
+Every block has its own testbench in benches/blocks, and `make blocks CORNER=ss_hot` runs them all at one corner.
+`make crossings` runs the shortest of them at the crossings of the ranges that the four corners leave out, outside
+CI, and writes doc/crossings.md.
+
 ### Run time
 
-Each run is one ngspice process on one thread, and `signoff run` keeps about eight of them going at once. The
-times below are the wall time of each run in the same `signoff run` of commit 2a02020 on an 8-core machine, with
-eight runs sharing the cores, so they are close to CPU time (`python3 scripts/bench_times.py` prints them from the
-build folder).
+Each run is one ngspice process on one thread, and `signoff run` keeps about eight of them going at once on the
+8-core development machine. The table gives the time of every run in the CI run of commit d8d45fe, taken from the
+clean clone's build folder by `python3 scripts/bench_times.py` (from a run's deck or command line being written to
+its log's last write). With eight runs on eight cores these times stand for CPU time.
 
-| Bench | Simulated | Runs | s at tt | Longest s (corner) |
-|---|---|---|---|---|
-| passband | 30 us | 4 corners | 251 | 840 (ff_cold) |
-| stopband | 30 us | 4 corners | 259 | 837 (ff_cold) |
-| thd | 35 us | 4 corners | 307 | 925 (ff_cold) |
-| psrr | 30 us | 8 samples | 246 | 291 |
-| power | 5 us | tt | 44 | 44 |
-| startup | 10 us | 4 corners | 90 | 231 (ff_cold) |
-| stability | AC | 4 corners | 26 | 33 |
-| trim | about 102 us | 8 samples | 948 | 973 |
-| trim_span | 21 us | 4 corners | 157 | 475 (ff_cold) |
+| Bench | Simulated | Runs | s at tt | Longest s (where) | CPU minutes |
+|---|---|---|---|---|---|
+| passband | 30 us | 4 corners | 309 | 523 (ff_cold) | 24.4 |
+| stopband | 30 us | 4 corners | 289 | 525 (ff_cold) | 23.8 |
+| thd | 35 us | 4 corners | 313 | 646 (ff_cold) | 27.7 |
+| psrr | 30 us | 8 samples | 299 | 341 (sample 7) | 42.3 |
+| power | 5 us | tt | 48 | 48 | 0.8 |
+| startup | 10 us | 4 corners | 116 | 180 (ff_cold) | 8.7 |
+| stability | AC, both switch states | 4 corners | 43 | 186 (ss_hot) | 9.5 |
+| trim | about 80 us | 8 samples | 591 | 630 (sample 8) | 81.3 |
+| trim_span | 21 us | 4 corners | 221 | 479 (ff_cold) | 18.8 |
+| trim_dac, ota, ota_settling, tg | DC, AC and short transients | 18 | | 185 (ota_settling) | 4.4 |
+| hq_response (biquad_hq.toml) | biquad_hq alone | 4 corners | 168 | 315 (ff_cold) | 13.5 |
+| planted CMFB fault (startup) | 10 us | 4 corners | 95 | 184 (ff_cold) | 8.0 |
+| sum | | | | | 263.2 |
 
-The simulator runs the whole filter at about 8.3 s a simulated microsecond at tt, and at about 28 s a microsecond
-at ff_cold, where the run takes 1.5 times as many time points and far longer for each; the cause has not been looked into. The runs add up to 269 minutes, and the spec group of
-`signoff run` took 39 minutes of wall time. A whole `.ci/run` on a clean clone of commit 25a5c1d, with an empty HOME, took 42.0 minutes of wall time
-(265 CPU minutes) and ended in SIGNOFF OPEN. That is over the 30 minutes CI aims at. The eight trim samples
-(about 16 minutes each) and the ff_cold runs set it.
+The sum is 263 CPU minutes, over the 180 minutes that would let CI finish within 120 minutes on a two-core
+machine, and the clean-clone `.ci/run` took 44.0 minutes of wall time on eight cores, over the 30 minutes it aims
+at. Its serial part (pip, `make test` and `make layout`) took 25 s on the same clone. The item stands in
+signoff/pending as cpu-budget.
+
+Most of the time goes into settling before the records. The passband, stopband, thd and psrr runs start cold and
+spend 20 to 25 us of their 30 to 35 us waiting for the ring of biquad_hq's high-Q pole to decay (the note on the
+tone envelope gives the records that were tried shorter and why they failed). The ff_cold runs take 1.7 to 2.2
+times as long as tt, because of the Newton iterations at -40 C. The cut that would close the budget is to start
+every record from the filter's settled state at a clock edge in place of a cold start, which would take about 60%
+of the passband, stopband, thd and psrr time (about 70 minutes) and 15 us of every trim sample (about 15 minutes),
+or about 85 minutes together. That figure is an estimate from the measured rate a simulated microsecond, and the
+cut is not built.
 
 ## Layout
 

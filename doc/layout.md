@@ -98,17 +98,22 @@ side on the axis, their bottom-plate strips facing each other.
 
 ## Results
 
-These figures come from `make layout` and `signoff run signoff/biquad_hq.toml` on commit c4184bc, and the
-capacitances from `signoff extract signoff/biquad_hq.toml` on the same commit, so they are from the extracted
-layout.
+The checks below come from `make layout` and `signoff run signoff/biquad_hq.toml` in the CI run of a clean clone
+of commit d8d45fe, so they are from the drawn and extracted block with the OTA's 200 uA tail.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | DRC, Magic's full rules | 0 errors |
-| LVS | match: 132 devices and 56 nets after parallel devices are merged, 20 ports |
-| Planted fault (tests/faults/layout_vg_switch_phase.patch) | caught by LVS |
-| Verdict of that run | SIGNOFF OPEN, only hq_gain, whose hq_response bench was not merged at that commit |
+| LVS | match: 124 devices after parallel devices are merged, 20 ports |
+| Extracted wiring capacitance, whole block | 4687 fF |
+| hq_gain, four corners | +0.024 to +0.092 dB (limit -0.2 to 0.2 dB) |
+| k6_ratio, four corners | +0.12% to +0.37% (limit -1% to 1%) |
+| Planted fault (tests/faults/layout_vg_switch_phase.patch) | caught by LVS: p1e gains and p2e loses two switch gates |
+| Verdict of that run | SIGNOFF PASS |
+
+The capacitances below come from `signoff extract signoff/biquad_hq.toml` on commit c4184bc, before the OTA's tail
+and folding sinks were widened. They have not been extracted again since. The block has grown from 439.4 to 450.2 um in height.
 
 | Extracted wiring capacitance | P half | N half |
 |---|---|---|
@@ -138,7 +143,8 @@ draws its own mismatch. The kit's threshold mismatch divides one slope by the sq
 offset spread. `make ota-offset` runs the first OTA of biquad_hq alone at tt, schematic and extracted, in unity-gain
 feedback (a DC servo from its output difference to its inputs, at the input common mode), with the bias
 generator at the same seed, and prints the input offset of each mismatch sample. Run with 30 samples
-(`python3 -m filtertools.ota_offset --samples 30 --jobs 2`) on commit ded04fb:
+(`python3 -m filtertools.ota_offset --samples 30 --jobs 2`) on commit ded04fb, with the OTA's earlier 160 uA tail
+and 40 um folding sinks (not run again since):
 
 | Netlist | Mean | Standard deviation | Range |
 |---|---|---|---|

@@ -3,9 +3,9 @@
 The passband rows (function_tt at tt, passband_gain at every corner) hold the gain at 125, 250, 375 and 500 kHz to
 the specification's limit of -0.5 to +0.5 dB. The 500 kHz tone is the tightest, because the ideal cascade already
 gives -0.217 dB there. The architecture's passband budget (Budgets) assumed 66 dB of OTA DC gain. The OTA gives
-less. Its own row, ota_gain, holds it to at least 59 dB, its block testbench gives 59.36 dB at ss_hot as the lowest
-gain over 0.3 V a side, and the block testbenches at the corner crossings give 58.21 dB at ff_hot_low_supply and
-57.56 dB at ss_hot_rc_low, outside CI. The finite-gain line of the budget is recomputed below at 59 dB, and at
+less. Its own row, ota_gain, holds it to at least 59 dB, its block testbench gives 59.78 dB at ss_hot as the lowest
+gain over 0.3 V a side (CI run of commit d8d45fe), and the block testbenches at the corner crossings give
+58.59 dB at ff_hot_low_supply and 57.93 dB at ss_hot_rc_low, outside CI (doc/crossings.md). The finite-gain line of the budget is recomputed below at 59 dB, and at
 57.5 dB for the crossings.
 
 ## How the figures are made
@@ -81,20 +81,19 @@ the four tones, so it does not bring the response nearer the +0.5 dB limit.
 
 ## Measured passband
 
-The README's results table, from `signoff run signoff/filter.toml` on commit 2a02020 (schematic, estimated wire
-loads), gives the worst of the four tones below. The OTA's devices have not changed since that commit. For
-comparison, the charge model with the anti-alias RC is given at the gains that the OTA's block testbench reports at
-that corner.
+The README's results table, from the CI run of a clean clone of commit d8d45fe (biquad_hq extracted, the other
+blocks from their schematics), gives the worst of the four tones below. For comparison, the charge model with the
+anti-alias RC is given at the lowest gain over the swing that the OTA's block testbench reports at that corner in
+the same run (`python3 -m filtertools.passband_budget --gains 64.88,59.78`).
 
 | Row | Corner | Measured | Charge model |
 |---|---|---|---|
-| function_tt | tt | -0.181 dB | -0.176 dB at 64.50 dB (the lowest over the swing at tt), 3.9 MHz |
-| passband_gain | ss_hot | -0.254 dB | -0.299 dB at 59 dB, -0.236 dB at 64.14 dB (the centre of the swing), 2.9 MHz |
+| function_tt | tt | -0.177 dB | -0.173 dB at 64.88 dB, 3.9 MHz |
+| passband_gain | ss_hot | -0.246 dB | -0.287 dB at 59.78 dB, 2.9 MHz |
 
-The ss_hot measurement lies between the model at the lowest gain over the swing and the model at the centre of the
-swing. Note that the four 0.1 V tones keep each OTA's output within about 0.2 V a side, mostly near the centre, so
-the OTAs of the measurement have more gain than the 59 dB that the budget assumes. The budget's -0.401 dB lies 0.15
-dB below the measured -0.254 dB.
+Note that the four 0.1 V tones keep each OTA's output within about 0.2 V a side, mostly near the centre, so the
+OTAs of the measurement have more gain than the lowest over the swing, and the ss_hot measurement lies above the
+model at that gain. The budget's -0.401 dB at 59 dB lies 0.16 dB below the measured -0.246 dB.
 
 ## What the model leaves out
 
@@ -125,5 +124,5 @@ its own row, costs about 0.07 dB more at 500 kHz (the design review, finding 18)
 
 The lines that carry most of the remaining uncertainty are the architecture's, which the model does not contain:
 the settling, ratio and mismatch line (-0.06 dB at the worst corner) and section1's C2 against the RC. The output
-OTA's settling row (ota_settling) is missed at ss_hot for large steps and stands on the pending list, and the
-settling line has not been recomputed from it.
+OTA's settling row (ota_settling) is met at ss_hot with 38 ppm, and the settling line has not been recomputed
+from it.
