@@ -17,4 +17,4 @@ post commands.
 
 Both options cut the run time by about 40%, but the passband moves by up to 0.045 dB, the stopband by up to
 1 dB and THD by 16 to 18 dB. The error is numerical noise in the sampled output, not settling, so the default
-tolerances stay. The runs at ff_cold were stopped once the tt figures had failed.
+tolerances stay. The runs of both options at ff_cold were stopped once the tt figures had failed.
