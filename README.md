@@ -158,7 +158,8 @@ its log's last write). With eight runs on eight cores these times stand for CPU 
 
 The sum is 263 CPU minutes, over the 180 minutes that would let CI finish within 120 minutes on a two-core
 machine, and the clean-clone `.ci/run` took 44.0 minutes of wall time on eight cores, over the 30 minutes it aims
-at. Its serial part (pip, `make test` and `make layout`) took 25 s on the same clone. The item stands in
+at. Its serial part (pip, `make test` and `make layout`) took 25 s when rerun on the same clone after CI, with
+the packages already installed. The item stands in
 signoff/pending as cpu-budget.
 
 Most of the time goes into settling before the records. The passband, stopband, thd and psrr runs start cold and
