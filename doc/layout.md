@@ -143,16 +143,15 @@ draws its own mismatch. The kit's threshold mismatch divides one slope by the sq
 offset spread. `make ota-offset` runs the first OTA of biquad_hq alone at tt, schematic and extracted, in unity-gain
 feedback (a DC servo from its output difference to its inputs, at the input common mode), with the bias
 generator at the same seed, and prints the input offset of each mismatch sample. Run with 30 samples
-(`python3 -m filtertools.ota_offset --samples 30 --jobs 2`) on commit ded04fb, with the OTA's earlier 160 uA tail
-and 40 um folding sinks (not run again since):
+(`python3 -m filtertools.ota_offset --samples 30 --jobs 2`) on commit 3af1fcc, with the OTA's 200 uA tail:
 
 | Netlist | Mean | Standard deviation | Range |
 |---|---|---|---|
-| Schematic | -0.56 mV | 1.74 mV | -4.92 to +1.73 mV |
-| Extracted | +0.04 mV | 2.08 mV | -3.21 to +4.82 mV |
+| Schematic | -0.52 mV | 1.64 mV | -4.40 to +1.79 mV |
+| Extracted | -0.06 mV | 1.97 mV | -4.58 to +4.88 mV |
 
-The ratio of the variances is 1.43, below the 2.1 that a two-sided test at 5% would need with 29 and 29 degrees
+The ratio of the variances is 1.44, below the 2.1 that a two-sided test at 5% would need with 29 and 29 degrees
 of freedom, so the two spreads do not differ at this sample size. Without mismatch (`--nominal`, same commit) both
-netlists give 0.000 mV.
+netlists give 0.000 mV. The same run on commit ded04fb, with the earlier 160 uA tail, gave 1.74 and 2.08 mV.
 A sample of one netlist is not the same draw as the sample of the same seed in the other, because the devices
 are numbered differently, so only the spreads can be compared.
