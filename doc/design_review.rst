@@ -220,8 +220,11 @@ Cases from the drawn block and the CI budget
        to be aimed at the ota_gain row and waits for the model. Smooth tone envelopes were tried on the
        stopband, thd and psrr records and dropped, because the start of the run rings the high-Q pole and THD
        moved by 4.4 dB (design-failure note on the smooth tone envelope). Those records keep their length.
-     - trim_monotonic and trim_monotonic_samples, the run-time table in the README. The model fault is not
-       built yet (signoff/pending, model fault).
+       Looser simulator tolerances saved about 40% but moved THD by 16 to 18 dB, so they were dropped too
+       (design-failure note on looser tolerances). The clean-clone CI run of commit d8d45fe measured 263 CPU
+       minutes, so the budget is not closed.
+     - trim_monotonic and trim_monotonic_samples, the run-time table in the README. The budget and the model
+       fault stand open (signoff/pending, cpu-budget and model fault).
    * - The trim sample read the wrong code, input and clock. Taking the last search step as the 27 C hold
        printed the offset of M + 1 when M was chosen, in about half of all parts. Raising vdd alone to 1.98 V
        left the input sources below mid-supply and the clock at 1.62 V. The span codes, 30 codes apart, read
