@@ -1,5 +1,9 @@
 * phase line load of the filter's switches
 
+.include ../spice/s1_core.spice
+.include ../spice/hq_core.spice
+.include ../spice/lq_core.spice
+
 * switches and capacitors that one section's bench lacks, and the top-level runs
 * The cores' signal nodes sit on the references, so their switch gates load the phase lines as in the filter.
 .subckt phase_load p1 p1b p1e p2 p2b p2e vcmo vcmi vdd vss

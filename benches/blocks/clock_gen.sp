@@ -1,8 +1,5 @@
 clock_gen: non-overlap, early-to-late delay and edges into the filter's phase loads
 
-.include $ROOT/spice/s1_core.spice
-.include $ROOT/spice/hq_core.spice
-.include $ROOT/spice/lq_core.spice
 .include $ROOT/benches/phase_load.sp
 
 * supplies, references and clock

@@ -1,9 +1,6 @@
 ota_settling: biquad_lq output OTA settling in its own network
 
-.include $ROOT/spice/hq_core.spice
-.include $ROOT/spice/lq_core.spice
 .include $ROOT/spice/biquad_lq.spice
-.include $ROOT/spice/s1_core.spice
 .include $ROOT/benches/phase_load.sp
 
 * settle the measured differences to a few microvolts

@@ -1,8 +1,5 @@
 tg: transmission gate settling biquad_lq's K5 capacitor to vcmo
 
-.include $ROOT/spice/s1_core.spice
-.include $ROOT/spice/hq_core.spice
-.include $ROOT/spice/lq_core.spice
 .include $ROOT/benches/phase_load.sp
 
 * resolve microvolts on the capacitor
