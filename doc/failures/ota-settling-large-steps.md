@@ -46,8 +46,8 @@ replica at W = 28.8 and 22.2 um. It gives 71 ppm and 59.60, 64.71, 65.81 and 66.
 
 The second attempt's sizes are kept, since they meet both rows with the larger margin. They cost 40 uA in each of
 the five OTAs, about 0.36 mW at 1.8 V. biquad_hq is drawn with them (the tail as two halves of 4 x 16 um, each
-folding sink as 4 x 12.225 um). The three block benches that load the phase lines now include hq_core
-themselves, and in the sign-off configuration the settling bench gives 38.0 ppm at ss_hot (`signoff sim
+folding sink as 4 x 12.225 um). The phase-line load of the block benches now includes hq_core
+(see Block benches without hq_core), and in the sign-off configuration the settling bench gives 38.0 ppm at ss_hot (`signoff sim
 signoff/filter.toml ota_settling --corner ss_hot`, commit d0b7b83).
 
 The larger gm also lowers the trim DAC's step at the output by about 16%, so the DAC's step copy was widened to
