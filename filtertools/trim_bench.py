@@ -13,12 +13,16 @@ from filtertools.trim_search import search_trim, trim_bits
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 100e-9
 SAMPLE_PHASE = 50e-9
-SETTLE = 15e-6
-END_SETTLE = 11e-6
+# from the quiescent start (benches/quiescent.sp), read over one period of the high-Q ring
+SETTLE = 8e-6
+END_SETTLE = 7e-6
 STEP_SETTLE = 3e-6
 SPAN_SETTLE = 6e-6
 SUPPLY_SETTLE = 5e-6
 WINDOW_PERIODS = 10
+# 19 clock periods are one period of biquad_hq's pole at 526 kHz, so a mean over them takes out most of
+# the ring that a start or a supply step leaves; code steps ring biquad_lq's pole and keep the short window
+RING_PERIODS = 19
 RUN_LIMIT = 60e-6
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 1.8
@@ -32,13 +36,14 @@ DECK = """trim: input shorted, offset searched by the tester's successive approx
 .include {netlist}
 .include {root}/benches/sections.sp
 .include {root}/benches/fixture.sp
+.include {root}/benches/quiescent.sp
 
 Vdd vdd vss {{vdd}}
 
 * input shorted at mid-supply
 Vsp src_p vss {{vdd/2}}
 Vsn src_n vss {{vdd/2}}
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.vcmo) v(xdut.vcmi) v(xdut.vbcm)
 .end
 """
 
@@ -60,6 +65,8 @@ class Filter:
         self.spice.command(f"alterparam vdd = {supply}")
         self.spice.command("reset")
         self.spice.command(f"option temp = {temperature}")
+        self.quiescent()
+        self.spice.command(f"option temp = {temperature}")
         self.supply = supply
         self.set_code(code)
         self.stop_at = settle
@@ -70,7 +77,15 @@ class Filter:
         if abs(used - temperature) > 1e-6:
             raise SpiceError(f"asked for {temperature} C, ngspice ran at {used} C")
         progress(f"run at {used:g} C and {supply:g} V, code {code:+d}")
-        return self.offset()
+        return self.offset(RING_PERIODS)
+
+    def quiescent(self):
+        """Start from the quiescent filter: the .ic voltages of quiescent.sp from an operating point here."""
+        self.spice.command("op")
+        for param, node in (("ic_vcmo", "vcmo"), ("ic_vcmi", "vcmi"), ("ic_vbcm", "vbcm")):
+            value = float(self.spice.vector(f"v(xdut.{node})")[0])
+            self.spice.command(f"alterparam {param} = {value:.6f}")
+        self.spice.command("reset")
 
     def set_code(self, code):
         sign, magnitude = trim_bits(code)
@@ -92,23 +107,23 @@ class Filter:
         self.spice.command(f"alter vsn dc = {supply / 2}")
         self.spice.command(f"alter @vclk[pulse] = [ 0 {supply} 0 1n 1n 49n 100n ]")
         self.set_code(code)
-        offset = self.resume(SUPPLY_SETTLE)
+        offset = self.resume(SUPPLY_SETTLE, RING_PERIODS)
         progress(f"supply moved to {supply:g} V: {offset * 1e3:+.3f} mV")
         return offset
 
-    def resume(self, settle):
+    def resume(self, settle, periods=WINDOW_PERIODS):
         self.stop_at += settle
         self.spice.command("delete all")
         self.spice.command(f"stop when time = {self.stop_at}")
         self.spice.command("resume")
-        return self.offset()
+        return self.offset(periods)
 
-    def offset(self):
+    def offset(self, periods=WINDOW_PERIODS):
         time = self.spice.vector("time")
         output = self.spice.vector("v(outp)") - self.spice.vector("v(outn)")
         if time[-1] < self.stop_at - CLOCK_PERIOD:
             raise SpiceError(f"the run stopped at {time[-1]:.4g} s, before {self.stop_at:.4g} s")
-        return window_mean(time, output)
+        return window_mean(time, output, periods)
 
 
 def window_mean(time, output, periods=WINDOW_PERIODS):

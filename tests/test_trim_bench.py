@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from filtertools.spice_shared import SpiceError
-from filtertools.trim_bench import CLOCK_PERIOD, SAMPLE_PHASE, window_mean
+from filtertools.trim_bench import CLOCK_PERIOD, RING_PERIODS, SAMPLE_PHASE, WINDOW_PERIODS, window_mean
 
 
 def clocked_output(offset, end=5e-6):
@@ -43,3 +43,16 @@ def test_short_record_fails():
     time, output = clocked_output(0.0, end=0.5e-6)
     with pytest.raises(SpiceError):
         window_mean(time, output)
+
+
+def test_ring_window_takes_out_the_high_q_ring():
+    # a 1 mV ring at biquad_hq's pole (526 kHz) on a 3 mV offset: the mean over 19 periods, one period of the
+    # ring, reads the offset within 1% of the ring, where the 10-period mean can read up to half of it
+    time, output = clocked_output(3e-3, end=8e-6)
+    worst = {RING_PERIODS: 0.0, WINDOW_PERIODS: 0.0}
+    for phase in np.linspace(0, 2 * np.pi, 12, endpoint=False):
+        ringing = output + 1e-3 * np.cos(2 * np.pi * 525.7e3 * time + phase)
+        for periods in worst:
+            worst[periods] = max(worst[periods], abs(window_mean(time, ringing, periods) - 3e-3))
+    assert worst[RING_PERIODS] < 1e-5
+    assert worst[WINDOW_PERIODS] > 0.4e-3
