@@ -221,8 +221,13 @@ Cases from the drawn block and the CI budget
        stopband, thd and psrr records and dropped, because the start of the run rings the high-Q pole and THD
        moved by 4.4 dB (design-failure note on the smooth tone envelope). Those records keep their length.
        Looser simulator tolerances saved about 40% but moved THD by 16 to 18 dB, so they were dropped too
-       (design-failure note on looser tolerances). The clean-clone CI run of commit d8d45fe measured 263 CPU
-       minutes, so the budget is not closed.
+       (design-failure note on looser tolerances). The ring came from the cold start: the operating point left
+       the OTA outputs near 0.1 V. The stopband and trim runs now start from the quiescent filter, with .ic
+       voltages from an operating point of the references and the bias (design-failure note on the cold-start
+       ring); the stopband record starts at 12 us and the trim sample is about 15 us shorter. A clock without
+       breakpoints, the third attempt, halved the tt time but tripled ff_cold's and broke the figures
+       (design-failure note on the smooth clock). The measured sum is in the README's run-time table; the
+       budget is not closed.
      - trim_monotonic and trim_monotonic_samples, the run-time table in the README. The budget and the model
        fault stand open (signoff/pending, cpu-budget and model fault).
    * - The trim sample read the wrong code, input and clock. Taking the last search step as the 27 C hold

@@ -25,3 +25,7 @@ ringing leaking into the bins, not distortion. A smooth tone cannot take it out.
 The fix is to keep the long records, with the tones switched on at once as before: stopband from 22 us in a
 30 us run, thd from 25 us in a 35 us run, psrr from 20 us in a 30 us run. The cut in CPU time that the short
 records were meant to give is not taken, and the README's run-time table gives what the long records cost.
+
+Once the cause was found and the runs started from the quiescent filter (design-failure note on the cold-start
+ring), the stopband deck took an envelope again, over 8 us by the integral of a Blackman window, and its record
+now starts at 12.05 us. The thd and psrr decks keep their long records, for the reasons given in that note.
