@@ -25,30 +25,33 @@ whose offset reaches the output.
 
 ## Results
 
-The figures below come from the CI run of a clean clone of commit d8d45fe (`.ci/run` with an empty HOME on the
-development machine, 2026-12-24), which ended green with SIGNOFF PASS for biquad_hq and SIGNOFF OPEN for the
-filter, every open row being on signoff/pending. Every row of the filter runs with biquad_hq from its extracted
-layout (capacitance) and the other blocks from their schematics with estimated wire loads. The rows of the block
-testbenches (trim DAC, OTA, switch) run on schematics alone. The worst value over the four corners is given, and
-over the 8 fixed-seed mismatch samples at tt where the row names samples.
+The figures below come from the CI run of a clean clone of commit bfd4184 (`.ci/run` with an empty HOME on this
+session's machine, 2026-12-24). biquad_hq ended with SIGNOFF PASS. The filter ended with SIGNOFF FAIL, for one
+reason only: the passband and thd runs at ff_cold reached signoff's 30-minute time-out on this slower machine,
+so those two rows have no ff_cold figure in that run; their worst figures below are from the CI run of commit
+d8d45fe, and the benches now allow 60 minutes. Every other failure was on signoff/pending. Every row of the filter
+runs with biquad_hq from its extracted layout (capacitance) and the other blocks from their schematics with
+estimated wire loads. The rows of the block testbenches (trim DAC, OTA, switch) run on schematics alone. The
+worst value over the four corners is given, and over the 8 fixed-seed mismatch samples at tt where the row names
+samples.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Passband gain at 125, 250, 375, 500 kHz, typical (function_tt) | -0.5 to 0.5 dB | -0.177 dB | tt | filter, biquad_hq extracted | met |
-| Passband gain at 125, 250, 375, 500 kHz (passband_gain) | -0.5 to 0.5 dB | -0.246 dB | ss_hot | filter, biquad_hq extracted | met |
+| Passband gain at 125, 250, 375, 500 kHz (passband_gain) | -0.5 to 0.5 dB | -0.246 dB | ss_hot (ff_cold: run of d8d45fe) | filter, biquad_hq extracted | met |
 | Gain at 1.0 and 1.25 MHz (stopband_gain) | at most -44 dB | -51.45 dB | ff_cold | filter, biquad_hq extracted | met, and the -50 dB stretch |
 | Gain at 1.75 and 2.375 MHz (stopband_extra, own row) | at most -44 dB | -50.18 dB | ff_cold | filter, biquad_hq extracted | met |
-| THD, 100 kHz at 0.8 Vpp differential (thd) | at most -60 dBc | -75.2 dBc | ss_cold | filter, biquad_hq extracted | met, and the -70 dBc stretch |
-| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | 3.82 mV | tt sample 1, 125 C, 1.62 V | filter, biquad_hq extracted | met |
-| Offset before trim (offset_untrimmed) | reported, -25 to 25 mV | -13.8 mV | tt sample 1 | filter, biquad_hq extracted | reported |
+| THD, 100 kHz at 0.8 Vpp differential (thd) | at most -60 dBc | -75.2 dBc | ss_cold, run of d8d45fe | filter, biquad_hq extracted | met, and the -70 dBc stretch |
+| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | 1.78 mV | tt sample 6, 125 C, 1.98 V | filter, biquad_hq extracted | met |
+| Offset before trim (offset_untrimmed) | reported, -25 to 25 mV | -14.2 mV | tt sample 1 | filter, biquad_hq extracted | reported |
 | Rejection of 100 kHz supply ripple (psrr) | at least 40 dB | 46.9 dB | tt sample 5 | filter, biquad_hq extracted | met |
 | Power at typical (power_tt) | at most 5 mW | 2.71 mW | tt | filter, biquad_hq extracted | met |
 | Differential phase margin, every OTA, both switch states (dm_phase_margin) | at least 60 deg | 65.4 deg | ss_cold | filter, biquad_hq extracted | met |
 | Common-mode phase margin, every OTA (cm_phase_margin) | at least 45 deg | 81.6 deg | ss_hot | filter, biquad_hq extracted | met |
 | Start-up from a 1 us supply ramp (startup) | at most 5 us | 2.75 us | ss_cold | filter, biquad_hq extracted | met |
-| Trim step from the search (trim_step, own row) | 1.75 to 2.3 mV | 1.953 to 2.126 mV | tt samples 8 and 5 | filter, biquad_hq extracted | met |
-| Trim span at code +15 and -15, every sample (own rows) | at least 25 mV each way | 29.7 and -28.9 mV | tt sample 6 | filter, biquad_hq extracted | met |
-| Trim span at code +15 and -15 (own rows) | at least 25 mV each way | 26.9 and -27.0 mV | ff_cold | filter, biquad_hq extracted | met |
+| Trim step from the search (trim_step, own row) | 1.75 to 2.3 mV | 1.953 to 2.127 mV | tt samples 6 and 5 | filter, biquad_hq extracted | met |
+| Trim span at code +15 and -15, every sample (own rows) | at least 25 mV each way | 29.4 and -29.0 mV | tt samples 3 and 6 | filter, biquad_hq extracted | met |
+| Trim span at code +15 and -15 (own rows) | at least 25 mV each way | 26.9 and -26.8 mV | ff_cold | filter, biquad_hq extracted | met |
 | Smallest trim DAC step (trim_monotonic, own rows) | at least 0.5 LSB | 0.986 LSB, 0.960 LSB in the samples | ss_cold, tt sample 7 | trim DAC and bias | met |
 | OTA gain over 0.3 V a side (ota_gain, own row) | at least 59 dB | 59.78 dB | ss_hot | OTA and bias | met |
 | Output OTA settling 40 ns into phase 1 (ota_settling, own row) | at most 100 ppm | 38.0 ppm | ss_hot | biquad_lq and its load | met |
@@ -135,41 +138,46 @@ CI, and writes doc/crossings.md.
 
 ### Run time
 
-Each run is one ngspice process on one thread, and `signoff run` keeps about eight of them going at once on the
-8-core development machine. The table gives the time of every run in the CI run of commit d8d45fe, taken from the
-clean clone's build folder by `python3 scripts/bench_times.py` (from a run's deck or command line being written to
-its log's last write). With eight runs on eight cores these times stand for CPU time.
+Each run is one ngspice process on one thread. `.ci/run` runs the two configurations side by side, and each
+`signoff run` keeps about eight runs going at once. The figures below come from the clean-clone CI run of
+commit bfd4184 on this session's machine (8 cores), timed per run from the first to the last file written in its
+folder. For the first 27 minutes biquad_hq's four runs shared the 8 cores with the filter's eight, so the runs of
+that time (passband, stopband, thd, hq_response) read up to twice their CPU time. On this machine one ngspice
+run took 2.5 to 5 times as long as in the CI run of commit d8d45fe on the machine of the earlier session (passband
+at tt 1507 s against 309 s, hq_response at tt 1017 s against 168 s).
 
-| Bench | Simulated | Runs | s at tt | Longest s (where) | CPU minutes |
+| Bench | Simulated | Runs | s at tt | Longest s (where) | Minutes |
 |---|---|---|---|---|---|
-| passband | 30 us | 4 corners | 309 | 523 (ff_cold) | 24.4 |
-| stopband | 30 us | 4 corners | 289 | 525 (ff_cold) | 23.8 |
-| thd | 35 us | 4 corners | 313 | 646 (ff_cold) | 27.7 |
-| psrr | 30 us | 8 samples | 299 | 341 (sample 7) | 42.3 |
-| power | 5 us | tt | 48 | 48 | 0.8 |
-| startup | 10 us | 4 corners | 116 | 180 (ff_cold) | 8.7 |
-| stability | AC, both switch states | 4 corners | 43 | 186 (ss_hot) | 9.5 |
-| trim | about 80 us | 8 samples | 591 | 630 (sample 8) | 81.3 |
-| trim_span | 21 us | 4 corners | 221 | 479 (ff_cold) | 18.8 |
-| trim_dac, ota, ota_settling, tg | DC, AC and short transients | 18 | | 185 (ota_settling) | 4.4 |
-| hq_response (biquad_hq.toml) | biquad_hq alone | 4 corners | 168 | 315 (ff_cold) | 13.5 |
-| planted CMFB fault (startup) | 10 us | 4 corners | 95 | 184 (ff_cold) | 8.0 |
-| sum | | | | | 263.2 |
+| passband | 30 us | 4 corners | 1507 | ff_cold stopped at 1800 | 76.7, and 30 at ff_cold |
+| stopband | 20 us | 4 corners | 914 | 1447 (ff_cold) | 73.4 |
+| thd | 35 us | 4 corners | 1300 | ff_cold stopped at 1800 | 64.2, and 30 at ff_cold |
+| psrr | 30 us | 8 samples | 1115 | 1115 (sample 1) | 139.1 |
+| power | 5 us | tt | 164 | 164 | 2.7 |
+| startup | 10 us | 4 corners | 336 | 645 (ff_cold) | 28.1 |
+| stability | AC, both switch states | 4 corners | 119 | 588 (ss_cold) | 28.0 |
+| trim | about 62 us | 8 samples | 1581 | 1624 (sample 8) | 204.8 |
+| trim_span | 20 us | 4 corners | | 985 (ff_cold) | 44.8 |
+| trim_dac, ota, ota_settling, tg | DC, AC and short transients | 18 | | 576 (ota_settling) | 12.6 |
+| hq_response (biquad_hq.toml) | biquad_hq alone | 4 corners | 1017 | 1603 (ff_cold) | 77.9 |
+| planted CMFB fault (startup) | 10 us | 4 corners | | | 18.3 |
+| sum | | | | | about 830 |
 
-The sum is 263 CPU minutes, over the 180 minutes that would let CI finish within 120 minutes on a two-core
-machine, and the clean-clone `.ci/run` took 44.0 minutes of wall time on eight cores, over the 30 minutes it aims
-at. Its serial part (pip, `make test` and `make layout`) took 25 s when rerun on the same clone after CI, with
-the packages already installed. The item stands in
-signoff/pending as cpu-budget.
+The CI run took 107 minutes of wall time and ended in SIGNOFF FAIL for the filter only because the passband and
+thd runs at ff_cold reached signoff's 30-minute time-out; those benches, stopband, psrr, trim_span and
+hq_response now allow 60 minutes. That change has not been through a whole CI run. The sum is far over the
+180 CPU minutes and the 30 minutes of wall time that the plan allows, and the item stands in signoff/pending as
+cpu-budget.
 
-Most of the time goes into settling before the records. The passband, stopband, thd and psrr runs start cold and
-spend 20 to 25 us of their 30 to 35 us waiting for the ring of biquad_hq's high-Q pole to decay (the note on the
-tone envelope gives the records that were tried shorter and why they failed). The ff_cold runs take 1.7 to 2.2
-times as long as tt, because of the Newton iterations at -40 C. The cut that would close the budget is to start
-every record from the filter's settled state at a clock edge in place of a cold start, which would take about 60%
-of the passband, stopband, thd and psrr time (about 70 minutes) and 15 us of every trim sample (about 15 minutes),
-or about 85 minutes together. That figure is an estimate from the measured rate a simulated microsecond, and the
-cut is not built.
+Most of the time goes into settling before the records and into the clock edges, where ngspice takes about 90
+time points a clock period. The passband, stopband, thd and psrr runs started cold, and the operating point left
+the OTA outputs near 0.1 V, so the common mode's climb rang biquad_hq's high-Q pole. The stopband and trim runs
+now start from the quiescent filter (benches/quiescent.sp): the stopband record starts at 12 us in place of
+22 us, and a trim sample is about 15 us shorter. The passband and hq_response tones sit at and near the pole and
+ring it themselves, and shorter thd and psrr records read 3 to 4 dB and 0.3 to 0.5 dB off, so those keep their
+lengths (design-failure note on the cold-start ring). Three attempts at the rest are recorded as design
+failures: a smooth tone envelope, looser simulator tolerances and a clock without breakpoints. The extracted
+biquad_hq costs 38% more a Newton iteration than its schematic (236 transistors, one a finger, against about
+140), which a netlist with the fingers of each device merged would take back; that is not built.
 
 ## Layout
 

@@ -53,3 +53,10 @@ What it bought, measured at tt by the benches' own post commands on records of t
 - Passband. Its tones sit at and near the pole, and their own onset rings it as much as the cold start did
   (-0.203 dB at 500 kHz from a record at 14.05 us against -0.177 dB at 22.05 us), so the passband deck keeps
   its cold start and its record.
+
+Left open: in the CI run of commit bfd4184 the trimmed offsets at the ends of temperature read at most 1.78 mV,
+where the CI run of commit d8d45fe (cold start, 11 us) read up to 3.82 mV in sample 1 at 125 C and 1.62 V. A
+scratch run of sample 1 there with code +7 (quiescent start, 19-period means) read +0.867, +0.498, +0.404,
++0.350 and +0.321 mV at 4, 6, 8, 10 and 12 us and +0.295 mV from 18 us on, while a run stopped at 7 us read
++0.146 mV both when run straight and when stopped at 4 us and resumed. The reads at the ends therefore still
+carry a few tenths of a millivolt, and the 3.82 mV of the earlier run is not explained by this.
