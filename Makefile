@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset clean
+.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset noise clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -30,8 +30,8 @@ bench: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 # every block testbench at one corner: make blocks CORNER=ss_hot
-# ota_offset is left out because it is no bench of the configuration; make ota-offset runs it
-BLOCKS := $(filter-out ota_offset,$(basename $(notdir $(wildcard benches/blocks/*.sp))))
+# ota_offset, ota_noise and antialias_noise are no benches of the configuration; make ota-offset and make noise run them
+BLOCKS := $(filter-out ota_offset ota_noise antialias_noise,$(basename $(notdir $(wildcard benches/blocks/*.sp))))
 blocks: setup
 	@failed=""; for block in $(BLOCKS); do \
 		echo "== $$block at $(or $(CORNER),tt)"; \
@@ -64,6 +64,10 @@ layout-plot: layout
 ota-offset: layout
 	signoff extract signoff/biquad_hq.toml
 	$(PYTHON) -m filtertools.ota_offset
+
+# in-band output noise from .noise and kT/C at tt, outside CI; writes doc/noise.md and build/noise/noise.json
+noise: setup
+	$(PYTHON) -m filtertools.noise
 
 clean:
 	rm -rf build

@@ -68,12 +68,13 @@ def _node_row(node, names, gain):
     return row, input_coefficient
 
 
-def phase_map(network, phase, gain=np.inf, offsets=None):
+def phase_map(network, phase, gain=np.inf, offsets=None, with_inverse=False):
     """Linear map of one phase: state at its end from the state at the previous phase's end.
 
     The state is [OTA outputs..., input]. Returns (P, q, c) with
     state_end = P state_previous + q input_end + c, where c carries the OTA
-    input offsets (volts at each virtual ground).
+    input offsets (volts at each virtual ground). with_inverse adds a fourth
+    matrix that maps a charge put into each virtual ground onto the state.
     """
     names = network.names()
     count = len(names)
@@ -124,6 +125,10 @@ def phase_map(network, phase, gain=np.inf, offsets=None):
     input_map[count] = 1.0
     offset_map = np.zeros(count + 1)
     offset_map[:count] = inverse @ constant
+    if with_inverse:
+        charge_map = np.zeros((count + 1, count))
+        charge_map[:count] = inverse
+        return state_map, input_map, offset_map, charge_map
     return state_map, input_map, offset_map
 
 
