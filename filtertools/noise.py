@@ -510,7 +510,8 @@ def write_report(result, path=REPORT):
         f"The estimate took {len(runs)} ngspice runs, one thread each, two at a time, of"
         f" {min(runs):.1f} to {max(runs):.1f} CPU seconds each.",
         f"None of the {devices + aa['devices']} device noise terms in their summaries reads negative or"
-        " undefined, which the script checks.",
+        " undefined, which the script checks. You can repeat the estimate with `make noise`, which takes about a"
+        " minute on two cores.",
         "",
     ]
     Path(path).write_text("\n".join(lines))
@@ -563,7 +564,9 @@ def main(argv=None):
     RUNS.mkdir(parents=True, exist_ok=True)
     summary = {"total_rms_v": total, "input_referred_rms_v": total / result["gain"], "band_hz": BAND_HZ,
                "corner": "tt", "commit": result["commit"],
-               "contributions_rms_v": {name: math.sqrt(power) for name, power in contributions.items()}}
+               "contributions_rms_v": {name: math.sqrt(power) for name, power in contributions.items()},
+               "run_cpu_s": {f"{name} phase {phase}": loop["cpu_s"] for (name, phase), loop in simulated.items()}
+               | {"antialias": antialias["cpu_s"]}}
     (RUNS / "noise.json").write_text(json.dumps(summary, indent=2) + "\n")
     write_report(result, arguments.report)
     for name, power in contributions.items():
