@@ -154,7 +154,8 @@ Second set of cases
      - A make target is to combine each OTA's .noise with the kT/C of every switched capacitor. Each OTA's
        noise must be integrated over its closed-loop bandwidth (about 220 MHz) and folded by the sampling,
        because integrating it over the passband alone understates its share by about 16 dB.
-     - not built yet (signoff/pending, noise estimate)
+     - make noise (doc/noise.md): 987 uV rms at the output at tt, an SNR of 49.1 dB, and 12 to 18 dB
+       between the folded share and the passband-only one
 
 Cases from the drawn block and the CI budget
 --------------------------------------------
