@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset noise clean
+.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset noise cosim-reset clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -68,6 +68,10 @@ ota-offset: layout
 # in-band output noise from .noise and kT/C at tt, outside CI; writes doc/noise.md and build/noise/noise.json
 noise: setup
 	$(PYTHON) -m filtertools.noise
+
+# whether d_cosim runs Icarus again after an ngspice reset, outside CI
+cosim-reset:
+	$(PYTHON) scripts/cosim_reset.py
 
 clean:
 	rm -rf build
