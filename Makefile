@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset clean
+.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset logic flow clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -64,6 +64,14 @@ layout-plot: layout
 ota-offset: layout
 	signoff extract signoff/biquad_hq.toml
 	$(PYTHON) -m filtertools.ota_offset
+
+# trim register testbench around the model, in Icarus, into build/logic
+logic:
+	$(PYTHON) -m filtertools.logic_bench --out build/logic
+
+# trim register through the stock flow and OpenSTA at the slow and fast corners, into build/flow
+flow:
+	$(PYTHON) -m filtertools.flow_bench --out build/flow
 
 clean:
 	rm -rf build

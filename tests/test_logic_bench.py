@@ -1,0 +1,61 @@
+"""Summary line and failure paths of the logic bench"""
+
+from pathlib import Path
+
+import pytest
+
+from filtertools import logic_bench
+from filtertools.logic_bench import LogicBenchError, read_summary
+
+CASES = Path(__file__).parent / "cases" / "logic"
+
+
+def read_case(name):
+    return (CASES / name).read_text()
+
+
+def test_counts_read_exactly():
+    print("reading a summary of 3 failures and 2 unknown bits")
+    assert read_summary(read_case("failed.log")) == (3, 2)
+
+
+def test_clean_run_reads_zero():
+    assert read_summary(read_case("passed.log")) == (0, 0)
+
+
+def test_missing_summary_fails():
+    with pytest.raises(LogicBenchError, match="found 0"):
+        read_summary(read_case("cut_short.log"))
+
+
+def test_garbled_summary_fails():
+    with pytest.raises(LogicBenchError, match="unreadable"):
+        read_summary(read_case("garbled.log"))
+
+
+def test_two_summaries_fail():
+    with pytest.raises(LogicBenchError, match="found 2"):
+        read_summary(read_case("twice.log"))
+
+
+def test_missing_simulator_exits_non_zero(tmp_path, monkeypatch):
+    print("running the bench with an empty PATH")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        logic_bench.main(["--out", str(tmp_path / "run")])
+    assert "iverilog is not on PATH" in str(stop.value.code)
+
+
+def test_missing_model_exits_non_zero(tmp_path, monkeypatch):
+    monkeypatch.setenv("LOGIC_MODEL", str(tmp_path / "absent.sv"))
+    with pytest.raises(SystemExit) as stop:
+        logic_bench.main(["--out", str(tmp_path / "run")])
+    assert "is missing" in str(stop.value.code)
+
+
+def test_compile_error_exits_non_zero(tmp_path, monkeypatch):
+    print("compiling against a model with a syntax error")
+    monkeypatch.setenv("LOGIC_MODEL", str(CASES / "broken_model.sv"))
+    with pytest.raises(SystemExit) as stop:
+        logic_bench.main(["--out", str(tmp_path / "run")])
+    assert "iverilog failed" in str(stop.value.code)
