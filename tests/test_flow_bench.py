@@ -16,36 +16,36 @@ def read_case(name):
 
 def test_slacks_read_exactly():
     print("reading the slow corner's setup and hold slack")
-    assert read_slacks(read_case("sta_slow.log"), "slow") == (78.3889, 0.6468)
+    assert read_slacks(read_case("sta_slow.txt"), "slow") == (78.3889, 0.6468)
 
 
 def test_negative_slack_keeps_its_sign():
-    assert read_slacks(read_case("sta_negative.log"), "fast") == (12.5, -0.042)
+    assert read_slacks(read_case("sta_negative.txt"), "fast") == (12.5, -0.042)
 
 
 def test_other_corner_is_not_taken():
     with pytest.raises(FlowError, match="no setup slack for the fast corner"):
-        read_slacks(read_case("sta_slow.log"), "fast")
+        read_slacks(read_case("sta_slow.txt"), "fast")
 
 
 def test_missing_hold_slack_fails():
     with pytest.raises(FlowError, match="no hold slack"):
-        read_slacks(read_case("sta_no_hold.log"), "slow")
+        read_slacks(read_case("sta_no_hold.txt"), "slow")
 
 
 def test_garbled_slack_fails():
     with pytest.raises(FlowError, match="no hold slack"):
-        read_slacks(read_case("sta_garbled.log"), "slow")
+        read_slacks(read_case("sta_garbled.txt"), "slow")
 
 
 def test_last_route_count_and_antennas_are_added():
     print("reading 2 route violations left and no antenna net")
-    assert read_route_violations(read_case("route.log")) == 2
+    assert read_route_violations(read_case("route.txt")) == 2
 
 
 def test_unfinished_route_fails():
     with pytest.raises(FlowError, match="no count of detailed-route violations"):
-        read_route_violations(read_case("route_unfinished.log"))
+        read_route_violations(read_case("route_unfinished.txt"))
 
 
 def test_route_without_antenna_check_fails():

@@ -16,26 +16,26 @@ def read_case(name):
 
 def test_counts_read_exactly():
     print("reading a summary of 3 failures and 2 unknown bits")
-    assert read_summary(read_case("failed.log")) == (3, 2)
+    assert read_summary(read_case("failed.txt")) == (3, 2)
 
 
 def test_clean_run_reads_zero():
-    assert read_summary(read_case("passed.log")) == (0, 0)
+    assert read_summary(read_case("passed.txt")) == (0, 0)
 
 
 def test_missing_summary_fails():
     with pytest.raises(LogicBenchError, match="found 0"):
-        read_summary(read_case("cut_short.log"))
+        read_summary(read_case("cut_short.txt"))
 
 
 def test_garbled_summary_fails():
     with pytest.raises(LogicBenchError, match="unreadable"):
-        read_summary(read_case("garbled.log"))
+        read_summary(read_case("garbled.txt"))
 
 
 def test_two_summaries_fail():
     with pytest.raises(LogicBenchError, match="found 2"):
-        read_summary(read_case("twice.log"))
+        read_summary(read_case("twice.txt"))
 
 
 def test_missing_simulator_exits_non_zero(tmp_path, monkeypatch):
