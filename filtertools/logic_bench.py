@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 REGISTER = ROOT / "rtl" / "trim_reg.sv"
 TESTBENCH = ROOT / "benches" / "logic" / "trim_reg_tb.sv"
-MODEL = ROOT / "model" / "elliptic_lowpass_model.sv"
+MODEL = ROOT / "model"
 TOP = "trim_reg_tb"
 SUMMARY = re.compile(r"^trim_reg_tb summary: failures=(\d+) reset_unknown_bits=(\d+)\s*$")
 
@@ -36,12 +36,14 @@ def read_summary(text):
 
 
 def model_sources():
-    # LOGIC_MODEL names other model files, colon-separated, for a run before the model is in place
-    listed = os.environ.get("LOGIC_MODEL")
-    paths = [Path(name) for name in listed.split(":")] if listed else [MODEL]
-    for path in paths:
-        if not path.is_file():
-            raise LogicBenchError(f"model source {path} is missing")
+    """The model's SystemVerilog files, packages first."""
+    # LOGIC_MODEL names another model folder, for a run before the model is in place
+    folder = Path(os.environ.get("LOGIC_MODEL") or MODEL)
+    if not folder.is_dir():
+        raise LogicBenchError(f"model folder {folder} is missing")
+    paths = sorted(folder.glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+    if not any(path.name == "elliptic_lowpass_model.sv" for path in paths):
+        raise LogicBenchError(f"no elliptic_lowpass_model.sv in {folder}")
     return paths
 
 

@@ -47,15 +47,32 @@ def test_missing_simulator_exits_non_zero(tmp_path, monkeypatch):
 
 
 def test_missing_model_exits_non_zero(tmp_path, monkeypatch):
-    monkeypatch.setenv("LOGIC_MODEL", str(tmp_path / "absent.sv"))
+    monkeypatch.setenv("LOGIC_MODEL", str(tmp_path / "absent"))
     with pytest.raises(SystemExit) as stop:
         logic_bench.main(["--out", str(tmp_path / "run")])
     assert "is missing" in str(stop.value.code)
 
 
+def test_model_without_its_top_exits_non_zero(tmp_path, monkeypatch):
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "section1.sv").write_text("module section1; endmodule\n")
+    monkeypatch.setenv("LOGIC_MODEL", str(tmp_path / "model"))
+    with pytest.raises(SystemExit) as stop:
+        logic_bench.main(["--out", str(tmp_path / "run")])
+    assert "no elliptic_lowpass_model.sv" in str(stop.value.code)
+
+
+def test_packages_come_first(tmp_path, monkeypatch):
+    for name in ["biquad_hq.sv", "elliptic_lowpass_model.sv", "charge_pkg.sv", "antialias_rc.sv"]:
+        (tmp_path / name).write_text("")
+    monkeypatch.setenv("LOGIC_MODEL", str(tmp_path))
+    names = [path.name for path in logic_bench.model_sources()]
+    assert names == ["charge_pkg.sv", "antialias_rc.sv", "biquad_hq.sv", "elliptic_lowpass_model.sv"]
+
+
 def test_compile_error_exits_non_zero(tmp_path, monkeypatch):
     print("compiling against a model with a syntax error")
-    monkeypatch.setenv("LOGIC_MODEL", str(CASES / "broken_model.sv"))
+    monkeypatch.setenv("LOGIC_MODEL", str(CASES / "broken_model"))
     with pytest.raises(SystemExit) as stop:
         logic_bench.main(["--out", str(tmp_path / "run")])
     assert "iverilog failed" in str(stop.value.code)
