@@ -51,9 +51,10 @@ high, so an sle that is high when reset is released is not taken for a write.
 Icarus, and runs it into build/logic. The register drives the model's trim input, and each check prints pass or
 MISS. The testbench checks reset alone (and counts the unknown output bits after it), nv_valid high before reset
 release, nv_valid rising after release, a warm reset, a tester write after a stored load, nv_valid toggling after a
-write, a shift with sle low, back-to-back writes and sle high across reset release. It then sets the codes
-+1, -1, +7, -7, +15 and -15 through the register and requires the model's settled output to move by 0.7 to 1.4 times 2.06 mV
-a step, with the code's sign. The model is every SystemVerilog file in model/, packages first, and `LOGIC_MODEL` can name another folder.
+write, a shift with sle low, back-to-back writes and sle high across reset release. It then sets the codes +1,
+-1, +7, -7, +15 and -15 through the register and requires the model's settled output to move by 0.7 to 1.4 times
+2.06 mV a step, with the code's sign. The model is every SystemVerilog file in model/, packages first, and
+`LOGIC_MODEL` can name another folder.
 
 `make flow` takes the register through the stock OpenROAD flow for sky130hd (flow/config.mk and
 flow/trim_reg.sdc) into build/flow, repairing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
