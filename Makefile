@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset noise cosim-reset clean
+.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset noise cosim-reset logic flow clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -72,6 +72,14 @@ noise: setup
 # whether d_cosim runs Icarus again after an ngspice reset, outside CI
 cosim-reset:
 	$(PYTHON) scripts/cosim_reset.py
+
+# trim register testbench around the model, in Icarus, into build/logic
+logic:
+	$(PYTHON) -m filtertools.logic_bench --out build/logic
+
+# trim register through the stock flow and OpenSTA at the slow and fast corners, into build/flow
+flow:
+	$(PYTHON) -m filtertools.flow_bench --out build/flow
 
 clean:
 	rm -rf build
