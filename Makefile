@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset clean
+.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset model-response model-sndr clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -64,6 +64,15 @@ layout-plot: layout
 ota-offset: layout
 	signoff extract signoff/biquad_hq.toml
 	$(PYTHON) -m filtertools.ota_offset
+
+# the model's 0 to 5 MHz response at typical parameters, outside CI; writes doc/model_response.png and doc/model.md
+model-response: setup
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) -m filtertools.model_report response
+
+# the model's SNDR over a long coherent record, outside CI; noise from build/noise/noise.json when make noise has run
+model-sndr: setup
+	$(PYTHON) -m filtertools.model_report sndr
 
 clean:
 	rm -rf build

@@ -14,12 +14,19 @@ from filtertools import capacitors, model
 from filtertools.record import RecordError, sample_record
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# The model and the transistors get the same tone, brought in from the quiescent filter by a smooth
+# envelope, and the gain of each is the ratio of its output's 500 kHz bin to the input's over the same
+# window of output samples. The onset's transient is in both, so the comparison needs no steady state.
 TONE_HZ = 500e3
 TONE_PEAK = 0.1
 ENVELOPE = 2e-6
 FIRST_SAMPLE = 2.05e-6
 SAMPLES = 60
 STOP = 8.0e-6
+# the model alone in steady state, for reference
+STEADY_SETTLE = 1000
+STEADY_SAMPLES = 200
 # the settling error is read this far into a phase, as the settling row reads it
 SETTLE_TIME = 40e-9
 SWING = 0.6
@@ -325,6 +332,12 @@ def main():
         parameters = model_parameters(blocks, designed, high_q, cap)
         _, output = model.run_model(compiled, tone, periods, parameters, folder)
         model_gain = window_gain(output[-SAMPLES:])
+
+        def steady(times):
+            return TONE_PEAK * np.sin(2 * np.pi * TONE_HZ * times)
+
+        times, output = model.run_model(compiled, steady, STEADY_SETTLE + STEADY_SAMPLES, parameters, folder)
+        steady_gain = model.gain_db(output[STEADY_SETTLE:], steady(times[STEADY_SETTLE:]), TONE_HZ)
     except (model.ModelError, ValueError) as problem:
         sys.exit(f"model: {problem}")
     progress(f"gain over samples {FIRST_SAMPLE * 1e6:g} us + {SAMPLES} periods: model {model_gain:+.4f} dB, "
@@ -333,6 +346,7 @@ def main():
     print(f"gain_error_db = {figure(model_gain - transistor_gain)}")
     print(f"model_gain_db = {figure(model_gain)}")
     print(f"transistor_gain_db = {figure(transistor_gain)}")
+    print(f"model_steady_gain_db = {figure(steady_gain)}")
     print(f"ota_gain_db = {figure(20 * math.log10(blocks['gain']))}")
     print(f"settling_error_ppm = {figure(blocks['settling'] * 1e6)}")
     print(f"ota_offset_mv = {figure(blocks['offset'] * 1e3)}")

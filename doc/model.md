@@ -1,0 +1,47 @@
+<!-- written by python3 -m filtertools.model_report (make model-response, make model-sndr); edit the generator -->
+# Real-number model
+
+The real-number model (model/) steps each section's charge equations once a clock phase, with the OTA gain, settling
+error and offset of each amplifier and the capacitors of the netlists. Its input comes through the anti-alias RC,
+integrated on a 1 ns step, with section1's C2 sharing charge with it at the start of phase 1, and the output is sampled
+at the falling clk edge. The model bench (`signoff sim signoff/filter.toml model --corner CORNER`) compares it with
+the transistor-level filter at 500 kHz at each corner.
+
+Typical parameters are those that the model bench measured at tt: OTA gain 2043.5 (66.21 dB), settling
+error 1e-08, offset 0 V, cubic term 0.09648 /V2 and an anti-alias leg of 2000.6 Ohm, with the
+designed capacitors of every section.
+
+<!-- begin response -->
+## Response
+
+The response was run at commit 51a7a87 with local changes with `make model-response`: 199 tones of
+1 mV peak on a 25 kHz grid from 25 kHz to
+4.975 MHz in one record, read by coherent DFT over 2000 output samples after
+1000 periods of settling, with the cubic term left out. The passband gain lies between
+-0.196 and +0.059 dB up to 500 kHz, and the worst stopband gain over 1 to
+5 MHz is -50.92 dB, at 1.95 MHz.
+
+![Model response](model_response.png)
+
+| Frequency (kHz) | Gain (dB) |
+|---|---|
+| 125 | -0.098 |
+| 250 | -0.058 |
+| 375 | -0.085 |
+| 500 | -0.183 |
+| 1000 | -51.687 |
+| 1250 | -66.558 |
+| 1750 | -51.221 |
+| 2375 | -51.811 |
+| 3900 | -61.066 |
+| 4975 | -95.264 |
+<!-- end response -->
+
+<!-- begin sndr -->
+## Long-record SNDR
+
+The SNDR was run at commit 51a7a87 with local changes with `make model-sndr`: one coherent tone (41 cycles in
+4096 output samples, after 1000 periods of settling) through the model with every OTA's cubic term
+and white output noise of 407.1 uV rms drawn from seed 7 (no build/noise/noise.json, so the differential kT/C of one 50 fF unit a side at 27 C stands in). The noise is an estimate,
+because ngspice has no periodic noise analysis. The SNDR is 56.89 dB over DC to 5 MHz, for a 0.4 V peak differential input at 100.098 kHz. Without the noise, the cubic terms alone give 102.67 dB.
+<!-- end sndr -->
