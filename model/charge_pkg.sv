@@ -6,13 +6,13 @@ package charge_pkg;
   // A plusarg that is given but does not read as one number stops the run, so that a typo
   // never falls back to the default.
   function automatic real real_arg(input string name, input real default_value);
-    string text;
+    string text, rest;
     real value;
     int count;
     if (!$value$plusargs({name, "=%s"}, text))
       return default_value;
-    count = $sscanf(text, "%f", value);
-    if (count != 1 || text.len() == 0)
+    count = $sscanf(text, "%f%s", value, rest);
+    if (count != 1)
       $fatal(1, "model: plusarg +%s=%s is not a number", name, text);
     if (value != value)
       $fatal(1, "model: plusarg +%s is not a number", name);
