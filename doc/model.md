@@ -7,6 +7,31 @@ integrated on a 1 ns step, with section1's C2 sharing charge with it at the star
 at the falling clk edge. The model bench (`signoff sim signoff/filter.toml model --corner CORNER`) compares it with
 the transistor-level filter at 500 kHz at each corner.
 
+You compile it with `iverilog -g2012` from model/charge_pkg.sv, the section files and
+model/elliptic_lowpass_model.sv, whose ports are these:
+
+| Port | Direction | Type | Meaning |
+|---|---|---|---|
+| clk | input | logic | 10 MHz clock, phase 1 while high |
+| vin | input | real | differential input (V) |
+| trim[4:0] | input | logic | trim code, trim[4] set for a negative code, trim[3:0] the magnitude |
+| vout | output | real | differential output (V), sampled at the falling clk edge |
+
+Every parameter is a plusarg with a typical default, and a value that does not read as a number stops the run:
+
+| Plusarg | Meaning |
+|---|---|
+| +s1_c1 ... +lq_cb | capacitors in fF, named as in the capacitor blocks of the section netlists |
+| +s1_gain, +hq1_gain, +hq2_gain, +lq1_gain, +lq2_gain | OTA DC gain (V/V) |
+| +s1_settling ... +lq2_settling | fraction of each phase's step left unsettled |
+| +s1_offset ... +lq2_offset | OTA input-referred offset (V), at the virtual ground |
+| +s1_cubic ... +lq2_cubic | cubic term c of the OTA, whose input is vout (1 + c vout^2) / gain (1/V^2) |
+| +aa_r_ohm, +source_r_ohm, +aa_cdiff_ff, +aa_ccm_ff, +aa_step_ns | anti-alias leg and source resistance, its capacitors and the integration step |
+| +trim_step_mv | output shift of one trim step (mV) |
+| +noise_uv, +noise_seed | rms of the white noise added to each output sample (uV) and its seed |
+
+model/tb_record.sv drives the model from a file of input values and writes the output at every falling clk edge.
+
 Typical parameters are those that the model bench measured at tt: OTA gain 2043.5 (66.21 dB), settling
 error 1e-08, offset 0 V, cubic term 0.09648 /V2 and an anti-alias leg of 2000.6 Ohm, with the
 designed capacitors of every section.
@@ -14,7 +39,7 @@ designed capacitors of every section.
 <!-- begin response -->
 ## Response
 
-The response was run at commit 51a7a87 with local changes with `make model-response`: 199 tones of
+The response was run at commit a50696f with `make model-response`: 199 tones of
 1 mV peak on a 25 kHz grid from 25 kHz to
 4.975 MHz in one record, read by coherent DFT over 2000 output samples after
 1000 periods of settling, with the cubic term left out. The passband gain lies between
@@ -40,7 +65,7 @@ The response was run at commit 51a7a87 with local changes with `make model-respo
 <!-- begin sndr -->
 ## Long-record SNDR
 
-The SNDR was run at commit 51a7a87 with local changes with `make model-sndr`: one coherent tone (41 cycles in
+The SNDR was run at commit a50696f with local changes with `make model-sndr`: one coherent tone (41 cycles in
 4096 output samples, after 1000 periods of settling) through the model with every OTA's cubic term
 and white output noise of 407.1 uV rms drawn from seed 7 (no build/noise/noise.json, so the differential kT/C of one 50 fF unit a side at 27 C stands in). The noise is an estimate,
 because ngspice has no periodic noise analysis. The SNDR is 56.89 dB over DC to 5 MHz, for a 0.4 V peak differential input at 100.098 kHz. Without the noise, the cubic terms alone give 102.67 dB.
