@@ -27,7 +27,9 @@ STOP = 8.0e-6
 # the model alone in steady state, for reference
 STEADY_SETTLE = 1000
 STEADY_SAMPLES = 200
-# the settling error is read this far into a phase, as the settling row reads it
+# The settling error is exp(-2 pi f t), f the closed-loop bandwidth of the output OTA in its phase-1
+# network from an AC run and t the time into the phase at which the settling row reads it. This
+# single-pole estimate leaves out slewing and the switches' resistance, so it reads low.
 SETTLE_TIME = 40e-9
 SWING = 0.6
 RECORD = "record.txt"
