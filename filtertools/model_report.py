@@ -132,7 +132,9 @@ def measure_sndr(compiled, folder, noise_uv):
 
 def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # the generated document and plot are left out, since one target rewrites what the other wrote
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            f":!{DOC.relative_to(ROOT)}", f":!{PLOT.relative_to(ROOT)}"], cwd=ROOT,
                            capture_output=True, text=True)
     if done.returncode != 0:
         return "an unknown commit"
