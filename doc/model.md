@@ -39,7 +39,7 @@ designed capacitors of every section.
 <!-- begin response -->
 ## Response
 
-The response was run at commit a50696f with `make model-response`: 199 tones of
+The response was run at commit 8a97d64 with `make model-response`: 199 tones of
 1 mV peak on a 25 kHz grid from 25 kHz to
 4.975 MHz in one record, read by coherent DFT over 2000 output samples after
 1000 periods of settling, with the cubic term left out. The passband gain lies between
@@ -65,7 +65,7 @@ The response was run at commit a50696f with `make model-response`: 199 tones of
 <!-- begin sndr -->
 ## Long-record SNDR
 
-The SNDR was run at commit a50696f with local changes with `make model-sndr`: one coherent tone (41 cycles in
+The SNDR was run at commit 8a97d64 with `make model-sndr`: one coherent tone (41 cycles in
 4096 output samples, after 1000 periods of settling) through the model with every OTA's cubic term
 and white output noise of 407.1 uV rms drawn from seed 7 (no build/noise/noise.json, so the differential kT/C of one 50 fF unit a side at 27 C stands in). The noise is an estimate,
 because ngspice has no periodic noise analysis. The SNDR is 56.89 dB over DC to 5 MHz, for a 0.4 V peak differential input at 100.098 kHz. Without the noise, the cubic terms alone give 102.67 dB.
