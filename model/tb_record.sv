@@ -1,7 +1,4 @@
 // Record testbench of the model
-// The input file holds one differential input a line, at the times k * input_step_ns; each
-// value is held for one step centred on its time. The output is written at every falling clk
-// edge as time in ns and vout in V.
 `timescale 1ns / 1ps
 module tb_record;
   import charge_pkg::*;
@@ -35,6 +32,8 @@ module tb_record;
   end
 
   // feed the input, each value from half a step before its time
+  // The file holds one differential input a line, at the times k * input_step_ns, so each value is
+  // held for one step centred on its time.
   initial begin
     index = 0;
     while (!$feof(input_file)) begin
@@ -48,8 +47,8 @@ module tb_record;
   end
 
   // clock, phase 1 while clk is high, from time zero
-  // The output is written a quarter period after the falling edge that samples it, to stay
-  // clear of the model's own update at that edge.
+  // The output (time in ns, vout in V) is written a quarter period after the falling edge that
+  // samples it, to stay clear of the model's own update at that edge.
   initial begin
     repeat (periods) begin
       clk = 1'b1;
