@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset noise cosim-reset logic flow clean
+.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset noise cosim-reset logic flow model-response model-sndr clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -80,6 +80,15 @@ logic:
 # trim register through the stock flow and OpenSTA at the slow and fast corners, into build/flow
 flow:
 	$(PYTHON) -m filtertools.flow_bench --out build/flow
+
+# the model's 0 to 5 MHz response at typical parameters, outside CI; writes doc/model_response.png and doc/model.md
+model-response: setup
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) -m filtertools.model_report response
+
+# the model's SNDR over a long coherent record, outside CI; noise from build/noise/noise.json when make noise has run
+model-sndr: setup
+	$(PYTHON) -m filtertools.model_report sndr
 
 clean:
 	rm -rf build
