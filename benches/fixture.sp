@@ -11,13 +11,6 @@ Rref iref vss 10meg
 Rinp src_p inp 100
 Rinn src_n inn 100
 
-* trim code held at zero
-Vtrim4 trim4 vss 0
-Vtrim3 trim3 vss 0
-Vtrim2 trim2 vss 0
-Vtrim1 trim1 vss 0
-Vtrim0 trim0 vss 0
-
 * filter and the ADC input it drives
 Xdut inp inn outp outn clk iref trim4 trim3 trim2 trim1 trim0 vdd vss elliptic_lowpass
 XCadc_p outp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -1,6 +1,7 @@
 passband: four equal tones through the whole filter
 .include $ROOT/benches/sections.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_zero.sp
 
 Vdd vdd vss {vdd}
 

@@ -1,6 +1,7 @@
 power: mean supply power with the clock running
 .include $ROOT/benches/sections.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_zero.sp
 
 Vdd vdd vss {vdd}
 Vsp src_p vss {vdd/2}

@@ -1,6 +1,7 @@
 psrr: 100 kHz ripple on the supply, input at its common mode
 .include $ROOT/benches/sections.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_zero.sp
 
 Vdd vdd vss dc {vdd} sin({vdd} 0.05 100e3)
 

@@ -1,6 +1,7 @@
 startup: supply ramp from zero until every OTA and the bias have settled
 .include $ROOT/benches/sections.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_register.sp
 
 Vdd vdd vss pwl(0 0 1u {vdd})
 Vsp src_p vss pwl(0 0 1u {vdd/2})
@@ -8,13 +9,23 @@ Vsn src_n vss pwl(0 0 1u {vdd/2})
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.vcmo) v(xdut.s1_p) v(xdut.s1_n) v(xdut.xhq.o1_p) v(xdut.xhq.o1_n)
+
+* build the register for d_cosim, in the run folder
+shell iverilog -g2012 -o trim_reg.vvp $ROOT/rtl/trim_reg.sv
+
+save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) v(xdut.vcmo) v(xdut.s1_p) v(xdut.s1_n) v(xdut.xhq.o1_p) v(xdut.xhq.o1_n)
 + v(xdut.hq_p) v(xdut.hq_n) v(xdut.xlq.o1_p) v(xdut.xlq.o1_n) v(outp) v(outn)
 + v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbt) v(xdut.vbcm)
-tran 100n 10.05u 50n 10n
+tran 100n 8.05u 50n 10n
 
 * judge at the falling clk edges, where the ADC samples, not on the switching edges
 linearize
+
+* code that the register holds at the end, signed as the DAC reads it
+let last_point = length(time) - 1
+let magnitude = 8*(v(trim3)[last_point] gt 0.9) + 4*(v(trim2)[last_point] gt 0.9) + 2*(v(trim1)[last_point] gt 0.9) + (v(trim0)[last_point] gt 0.9)
+let register_code = magnitude*(1 - 2*(v(trim4)[last_point] gt 0.9))
+echo "register_code = $&register_code"
 
 * worst common-mode error of the five OTAs
 let vcmo = v(xdut.vcmo)
@@ -52,8 +63,8 @@ if final < 1
   echo "settle_us = $&settle_us"
 else
   * report the run length, a lower bound, when the window is still open at the end
-  echo "startup did not settle within the run: window $&final at 10.05 us"
-  echo "settle_us = 10"
+  echo "startup did not settle within the run: window $&final at 8.05 us"
+  echo "settle_us = 8"
 end
 .endc
 .end

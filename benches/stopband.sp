@@ -1,6 +1,7 @@
 stopband: 1.0 and 1.25 MHz with two more stopband tones
 .include $ROOT/benches/sections.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_zero.sp
 .include $ROOT/benches/quiescent.sp
 
 Vdd vdd vss {vdd}

@@ -1,6 +1,7 @@
 thd: 100 kHz at 0.8 Vpp differential output
 .include $ROOT/benches/sections.sp
 .include $ROOT/benches/fixture.sp
+.include $ROOT/benches/trim_zero.sp
 
 Vdd vdd vss {vdd}
 

@@ -36,6 +36,7 @@ DECK = """trim: input shorted, offset searched by the tester's successive approx
 .include {netlist}
 .include {root}/benches/sections.sp
 .include {root}/benches/fixture.sp
+.include {root}/benches/trim_zero.sp
 .include {root}/benches/quiescent.sp
 
 Vdd vdd vss {{vdd}}

@@ -1,5 +1,7 @@
 // Offset trim register
 
+`timescale 1ns / 1ps
+
 module trim_reg (
     input  logic       clk,
     input  logic       rst_n,
