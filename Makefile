@@ -87,7 +87,7 @@ model-response: setup
 	$(PYTHON) -m filtertools.model_report response
 
 # the model's SNDR over a long coherent record, outside CI; noise from build/noise/noise.json when make noise has run
-model-sndr: setup
+model-sndr: setup noise
 	$(PYTHON) -m filtertools.model_report sndr
 
 clean:

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc" / "model.md"
 PLOT = ROOT / "doc" / "model_response.png"
 NOISE = ROOT / "build" / "noise" / "noise.json"
-NOISE_KEY = "output_rms_uv"
+NOISE_KEY = "total_rms_v"
 
 # typical parameters: the model bench at tt
 TYPICAL_OTA = {"gain": 2043.5, "settling": 1.0e-8, "offset": 0.0, "cubic": 0.09648}
@@ -36,8 +36,7 @@ SNDR_SAMPLES = 4096
 SNDR_SETTLE = 1000
 SNDR_PEAK = 0.4
 SNDR_SEED = 7
-# differential kT/C of one 50 fF unit a side at 27 C, a stand-in while no noise estimate is built
-DEFAULT_NOISE_UV = math.sqrt(2 * 1.380649e-23 * 300.15 / 50e-15) * 1e6
+SNDR_BAND_HZ = 500e3
 
 
 def progress(message):
@@ -86,14 +85,18 @@ def worst_stopband(frequencies, gains, band=STOPBAND_HZ):
     return frequencies[index], gains[index]
 
 
-def sndr_db(samples, fs, f0):
-    """SNDR in dB over DC to fs/2, DC left out, of a coherent record."""
+def sndr_db(samples, fs, f0, band=None):
+    """SNDR in dB over DC to band (fs/2 if none), DC left out, of a coherent record."""
     samples = np.asarray(samples, dtype=float)
     index = dft.tone_bin(f0, samples.size, fs)
     spectrum = np.fft.rfft(samples) / samples.size
     power = 2 * np.abs(spectrum) ** 2
     if samples.size % 2 == 0:
         power[-1] /= 2
+    if band is not None:
+        power = power[np.arange(power.size) * fs / samples.size <= band]
+        if index >= power.size:
+            raise dft.ToneError(f"the tone at {f0:g} Hz lies above the {band:g} Hz band")
     signal = power[index]
     rest = power[1:].sum() - signal
     if signal <= 0:
@@ -104,18 +107,20 @@ def sndr_db(samples, fs, f0):
 
 
 def read_noise(path=NOISE):
-    """rms output noise in uV and where it came from; a file that is there but unreadable fails."""
+    """In-band rms output noise of the estimate in uV, and where it came from; missing or unreadable fails."""
     path = Path(path)
-    if not path.exists():
-        return DEFAULT_NOISE_UV, (f"no {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}, so the "
-                                  f"differential kT/C of one 50 fF unit a side at 27 C stands in")
     try:
-        value = float(json.loads(path.read_text())[NOISE_KEY])
+        value = float(json.loads(path.read_text())[NOISE_KEY]) * 1e6
     except (OSError, ValueError, KeyError, TypeError) as problem:
-        raise ValueError(f"{path}: no number under {NOISE_KEY} ({problem})") from None
+        raise ValueError(f"{path}: no number under {NOISE_KEY} ({problem}); make noise writes it") from None
     if not math.isfinite(value) or value < 0:
         raise ValueError(f"{path}: {NOISE_KEY} = {value} is no rms noise")
-    return value, f"{NOISE_KEY} of {path.name}"
+    return value, f"the in-band estimate of make noise, {NOISE_KEY} of {path.name}"
+
+
+def sample_noise_uv(in_band_uv, fs=model.CLOCK_HZ, band=SNDR_BAND_HZ):
+    """rms of white noise on each output sample whose part over DC to band is the in-band estimate."""
+    return in_band_uv * math.sqrt(fs / 2 / band)
 
 
 def measure_sndr(compiled, folder, noise_uv):
@@ -127,7 +132,7 @@ def measure_sndr(compiled, folder, noise_uv):
     parameters = typical_parameters()
     parameters.update(noise_uv=noise_uv, noise_seed=SNDR_SEED)
     _, output = model.run_model(compiled, waveform, SNDR_SETTLE + SNDR_SAMPLES, parameters, folder)
-    return frequency, sndr_db(output[SNDR_SETTLE:], model.CLOCK_HZ, frequency)
+    return frequency, sndr_db(output[SNDR_SETTLE:], model.CLOCK_HZ, frequency, SNDR_BAND_HZ)
 
 
 def commit():
@@ -251,23 +256,25 @@ The response was run at commit {commit()} with `make model-response`: {frequenci
 
 def run_sndr(folder):
     try:
-        noise_uv, source = read_noise()
+        in_band_uv, source = read_noise()
+        noise_uv = sample_noise_uv(in_band_uv)
         compiled = model.compile_model(folder)
-        progress(f"{SNDR_SAMPLES} samples, {noise_uv:.1f} uV rms output noise ({source})")
+        progress(f"{SNDR_SAMPLES} samples, {in_band_uv:.1f} uV rms output noise in the band ({source})")
         frequency, value = measure_sndr(compiled, folder, noise_uv)
         _, quiet = measure_sndr(compiled, folder, 0.0)
-        result = (f"The SNDR is {value:.2f} dB over DC to 5 MHz, for a {SNDR_PEAK:g} V peak differential input "
+        result = (f"The SNDR is {value:.2f} dB over DC to 500 kHz, for a {SNDR_PEAK:g} V peak differential input "
                   f"at {frequency / 1e3:.3f} kHz. Without the noise, the cubic terms alone give {quiet:.2f} dB.")
         failed = None
     except (OSError, ValueError, model.ModelError) as problem:
         result, failed = f"The run failed: {problem}", problem
-        noise_uv, source = float("nan"), "not read"
+        in_band_uv, noise_uv, source = float("nan"), float("nan"), "not read"
     text = f"""## Long-record SNDR
 
 The SNDR was run at commit {commit()} with `make model-sndr`: one coherent tone ({SNDR_BIN} cycles in
 {SNDR_SAMPLES} output samples, after {SNDR_SETTLE} periods of settling) through the model with every OTA's cubic term
-and white output noise of {noise_uv:.1f} uV rms drawn from seed {SNDR_SEED} ({source}). The noise is an estimate,
-because ngspice has no periodic noise analysis. {result}
+and white output noise drawn from seed {SNDR_SEED}, {noise_uv:.1f} uV rms a sample, so that {in_band_uv:.1f} uV rms
+falls in the band ({source}). The noise is an estimate from .noise and kT/C, because ngspice has no periodic noise
+analysis. {result}
 """
     write_section("sndr", text)
     if failed:

@@ -187,13 +187,28 @@ def test_worst_stopband_picks_the_highest_gain_inside_the_band(gains):
         model_report.worst_stopband(frequencies, gains, band=(6e6, 7e6))
 
 
-def test_noise_is_read_or_a_default_stated(tmp_path):
-    value, source = model_report.read_noise(tmp_path / "noise.json")
-    assert value == pytest.approx(407.1, abs=0.1)
-    assert "stands in" in source
-    (tmp_path / "noise.json").write_text('{"output_rms_uv": 123.5}')
-    assert model_report.read_noise(tmp_path / "noise.json")[0] == 123.5
-    for text in ('{"output_rms": 1}', '{"output_rms_uv": "lots"}', "not json", '{"output_rms_uv": -1}'):
+def test_in_band_sndr_leaves_out_the_noise_above_the_band():
+    count = 4096
+    times = np.arange(count) / FS
+    frequency = 41 * FS / count
+    tone = 0.4 * np.sin(2 * math.pi * frequency * times)
+    noise = np.random.default_rng(5).normal(0, 1e-3, count)
+    whole = model_report.sndr_db(tone + noise, FS, frequency)
+    assert model_report.sndr_db(tone + noise, FS, frequency, 500e3) == pytest.approx(whole + 10.0, abs=0.5)
+    with pytest.raises(dft.ToneError):
+        model_report.sndr_db(tone, FS, frequency, 0.5 * frequency)
+
+
+def test_sample_noise_puts_the_estimate_in_the_band():
+    assert model_report.sample_noise_uv(100.0, 10e6, 500e3) == pytest.approx(316.23, abs=0.01)
+
+
+def test_noise_is_read_in_volts_or_fails(tmp_path):
+    with pytest.raises(ValueError):
+        model_report.read_noise(tmp_path / "noise.json")
+    (tmp_path / "noise.json").write_text('{"total_rms_v": 123.5e-6}')
+    assert model_report.read_noise(tmp_path / "noise.json")[0] == pytest.approx(123.5)
+    for text in ('{"total_rms": 1}', '{"total_rms_v": "lots"}', "not json", '{"total_rms_v": -1}'):
         (tmp_path / "noise.json").write_text(text)
         with pytest.raises(ValueError):
             model_report.read_noise(tmp_path / "noise.json")
