@@ -121,6 +121,7 @@ FILTER = """model: the filter from its quiescent state, a 500 kHz tone brought i
 .include {netlist}
 .include {root}/benches/sections.sp
 .include {root}/benches/fixture.sp
+.include {root}/benches/trim_zero.sp
 .include {root}/benches/quiescent.sp
 
 Vdd vdd vss {{vdd}}
