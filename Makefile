@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout layout-plot ota-offset noise cosim-reset logic flow model-response model-sndr clean
+.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout extract layout-plot ota-offset noise cosim-reset logic flow model-response model-sndr clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -55,6 +55,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/biquad_hq.tcl </dev/null > build/layout/magic.log 2>&1
 	grep '^biquad_hq' build/layout/magic.log
 	test -s build/layout/biquad_hq.gds
+
+# biquad_hq as Magic extracts it, then with its parallel fingers merged into multi-finger devices, into build/extracted
+extract: layout
+	rm -f build/extracted/biquad_hq.spice build/extracted/biquad_hq_merged.spice
+	signoff extract signoff/biquad_hq.toml biquad_hq
+	$(PYTHON) -m filtertools.merge_fingers build/extracted/biquad_hq.spice build/extracted/biquad_hq_merged.spice
 
 # picture of the drawn biquad_hq, rendered by KLayout's Python module
 layout-plot: layout
