@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout extract layout-plot ota-offset noise cosim-reset logic flow model-response model-sndr clean
+.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout extract layout-plot ota-offset noise cosim-reset logic flow model-response model-sndr corners-report clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -95,6 +95,11 @@ model-response: setup
 # the model's SNDR over a long coherent record, outside CI; noise from build/noise/noise.json when make noise has run
 model-sndr: setup noise
 	$(PYTHON) -m filtertools.model_report sndr
+
+# the model at every corner with the parameters of the last signoff run's model bench, outside CI; writes doc/corners.md
+# make corners-report RUN="the CI run of commit abc1234"
+corners-report: setup
+	$(PYTHON) -m filtertools.corners_report --run "$(RUN)"
 
 clean:
 	rm -rf build
