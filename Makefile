@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout extract layout-plot ota-offset noise cosim-reset logic flow model-response model-sndr corners-report clean
+.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout extract layout-plot ota-offset noise cosim-reset logic flow model-response model-sndr corners-report common-mode clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -100,6 +100,10 @@ model-sndr: setup noise
 # make corners-report RUN="the CI run of commit abc1234"
 corners-report: setup
 	$(PYTHON) -m filtertools.corners_report --run "$(RUN)"
+
+# output common mode at every corner on the last signoff run's netlists, outside CI; writes doc/common_mode.md
+common-mode: setup
+	$(PYTHON) -m filtertools.common_mode --run "$(RUN)"
 
 clean:
 	rm -rf build
