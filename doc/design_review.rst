@@ -201,8 +201,12 @@ Cases from the drawn block and the CI budget
      - The register must run on clk, with sle and nv_valid synchronised to it. A loaded flag cleared by reset
        lets nv_code load once while nv_valid is high, before or after reset is released, and a later sle edge
        wins. sclk to clk is a clock-domain crossing in the flow. The trim and startup benches must drive the DAC
-       through the register. The register is not built yet, and the benches still drive the DAC from sources.
-     - not built yet (signoff/pending, trim register): logic_bench, logic_reset and the flow rows
+       through the register. rtl/trim_reg.sv does so, and a tester write also sets the flag. The startup bench
+       drives the DAC through it in Icarus. The trim bench cannot, because d_cosim does not run Icarus again
+       after ngspice resets the circuit (design failure, trim register under d_cosim), so it keeps its sources.
+     - logic_bench and logic_reset (nv_valid before and after release, warm reset, sle after a load, shift with
+       sle low), the flow rows, startup_register_code, the planted logic fault; the trim bench's reload stands
+       in signoff/pending
    * - A stray of up to about 2 fF on K6 failed no row. A stray from a second output to the first virtual
        ground of the same half adds about 0.13 dB at 500 kHz for each femtofarad. The window of hq_gain, less
        the finite-gain error, still admits such a stray while the in-band peak rises to almost +0.3 dB. The
