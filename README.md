@@ -25,43 +25,45 @@ whose offset reaches the output.
 
 ## Results
 
-The figures below come from the CI run of a clean clone of commit bfd4184 (`.ci/run` with an empty HOME on this
-session's machine, 2026-12-24). biquad_hq ended with SIGNOFF PASS. The filter ended with SIGNOFF FAIL, for one
-reason only: the passband and thd runs at ff_cold reached signoff's 30-minute time-out on this slower machine,
-so those two rows have no ff_cold figure in that run; their worst figures below are from the CI run of commit
-d8d45fe, and the benches now allow 60 minutes. Every other failure was on signoff/pending. Every row of the filter
-runs with biquad_hq from its extracted layout (capacitance) and the other blocks from their schematics with
-estimated wire loads. The rows of the block testbenches (trim DAC, OTA, switch) run on schematics alone. The
-worst value over the four corners is given, and over the 8 fixed-seed mismatch samples at tt where the row names
-samples.
+The figures below come from the CI run of a clean clone of commit fd54aa4 (`.ci/run` with an empty HOME on this
+session's machine, 2026-12-24). Both configurations ended with SIGNOFF PASS. Every row of the filter runs with
+biquad_hq from its extracted layout (capacitance, parallel fingers merged) and the other blocks from their
+schematics with estimated wire loads. The rows of the block testbenches (trim DAC, OTA, switch) run on schematics
+alone, and the logic and flow rows on the trim register. The worst value over the four corners is given, and over
+the 8 fixed-seed mismatch samples at tt where the row names samples.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Passband gain at 125, 250, 375, 500 kHz, typical (function_tt) | -0.5 to 0.5 dB | -0.177 dB | tt | filter, biquad_hq extracted | met |
-| Passband gain at 125, 250, 375, 500 kHz (passband_gain) | -0.5 to 0.5 dB | -0.246 dB | ss_hot (ff_cold: run of d8d45fe) | filter, biquad_hq extracted | met |
+| Passband gain at 125, 250, 375, 500 kHz, typical (function_tt) | -0.5 to 0.5 dB | -0.175 dB | tt | filter, biquad_hq extracted | met |
+| Passband gain at 125, 250, 375, 500 kHz (passband_gain) | -0.5 to 0.5 dB | -0.245 dB | ss_hot | filter, biquad_hq extracted | met |
 | Gain at 1.0 and 1.25 MHz (stopband_gain) | at most -44 dB | -51.45 dB | ff_cold | filter, biquad_hq extracted | met, and the -50 dB stretch |
 | Gain at 1.75 and 2.375 MHz (stopband_extra, own row) | at most -44 dB | -50.18 dB | ff_cold | filter, biquad_hq extracted | met |
-| THD, 100 kHz at 0.8 Vpp differential (thd) | at most -60 dBc | -75.2 dBc | ss_cold, run of d8d45fe | filter, biquad_hq extracted | met, and the -70 dBc stretch |
-| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | 1.78 mV | tt sample 6, 125 C, 1.98 V | filter, biquad_hq extracted | met |
-| Offset before trim (offset_untrimmed) | reported, -25 to 25 mV | -14.2 mV | tt sample 1 | filter, biquad_hq extracted | reported |
-| Rejection of 100 kHz supply ripple (psrr) | at least 40 dB | 46.9 dB | tt sample 5 | filter, biquad_hq extracted | met |
+| THD, 100 kHz at 0.8 Vpp differential (thd) | at most -60 dBc | -75.2 dBc | ss_cold | filter, biquad_hq extracted | met, and the -70 dBc stretch |
+| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | 1.41 mV | tt sample 1 | filter, biquad_hq extracted | met |
+| Offset before trim (offset_untrimmed) | reported, -25 to 25 mV | -10.7 mV | tt sample 1 | filter, biquad_hq extracted | reported |
+| Rejection of 100 kHz supply ripple (psrr) | at least 40 dB | 47.0 dB | tt sample 1 | filter, biquad_hq extracted | met |
 | Power at typical (power_tt) | at most 5 mW | 2.71 mW | tt | filter, biquad_hq extracted | met |
 | Differential phase margin, every OTA, both switch states (dm_phase_margin) | at least 60 deg | 65.4 deg | ss_cold | filter, biquad_hq extracted | met |
-| Common-mode phase margin, every OTA (cm_phase_margin) | at least 45 deg | 81.6 deg | ss_hot | filter, biquad_hq extracted | met |
-| Start-up from a 1 us supply ramp (startup) | at most 5 us | 2.75 us | ss_cold | filter, biquad_hq extracted | met |
-| Trim step from the search (trim_step, own row) | 1.75 to 2.3 mV | 1.953 to 2.127 mV | tt samples 6 and 5 | filter, biquad_hq extracted | met |
-| Trim span at code +15 and -15, every sample (own rows) | at least 25 mV each way | 29.4 and -29.0 mV | tt samples 3 and 6 | filter, biquad_hq extracted | met |
-| Trim span at code +15 and -15 (own rows) | at least 25 mV each way | 26.9 and -26.8 mV | ff_cold | filter, biquad_hq extracted | met |
+| Common-mode phase margin, every OTA (cm_phase_margin) | at least 45 deg | 81.7 deg | ss_hot | filter, biquad_hq extracted | met |
+| Start-up from a 1 us supply ramp (startup) | at most 5 us | 2.95 us | ss_cold | filter, biquad_hq extracted, register in Icarus | met |
+| Code the register loads from storage in the start-up run (startup_register_code, own row) | exactly +5 | +5 | every corner | register in Icarus | met |
+| Model minus transistors at 500 kHz (model_agreement) | -0.2 to 0.2 dB | +0.072 dB | ss_cold | model against the filter, biquad_hq extracted | met |
+| Trim register bench around the model (logic_bench, logic_reset) | no failure, no unknown bit | 0 and 0 | Icarus | register and model | met |
+| Trim register through the stock flow (flow_violations, flow_setup_slack, flow_hold_slack) | no violation, no negative slack | 0, +78.39 ns, +0.195 ns | slow and fast, 5% derate | routed register | met |
+| Trim step from the search (trim_step, own row) | 1.75 to 2.3 mV | 1.970 to 2.133 mV | tt samples | filter, biquad_hq extracted | met |
+| Trim span at code +15 and -15, every sample (own rows) | at least 25 mV each way | 29.1 and -30.0 mV | tt sample 1 | filter, biquad_hq extracted | met |
+| Trim span at code +15 and -15 (own rows) | at least 25 mV each way | 26.9 and -26.9 mV | ff_cold | filter, biquad_hq extracted | met |
 | Smallest trim DAC step (trim_monotonic, own rows) | at least 0.5 LSB | 0.986 LSB, 0.960 LSB in the samples | ss_cold, tt sample 7 | trim DAC and bias | met |
 | OTA gain over 0.3 V a side (ota_gain, own row) | at least 59 dB | 59.78 dB | ss_hot | OTA and bias | met |
 | Output OTA settling 40 ns into phase 1 (ota_settling, own row) | at most 100 ppm | 38.0 ppm | ss_hot | biquad_lq and its load | met |
 | Switch settling to vcmo (tg_settling, own row) | at most 1000 ppm | 134 ppm | ss_cold | one K5 branch | met |
-| biquad_hq alone against its charge model (hq_gain) | -0.2 to 0.2 dB | +0.092 dB | ff_cold | biquad_hq extracted | met |
-| K6 to CA as extracted (k6_ratio, own row) | within 1% of 0.1998 | +0.37% | ff_cold | biquad_hq extracted | met |
-| Model agreement, logic, flow | | | | | not built |
+| biquad_hq alone against its charge model (hq_gain) | -0.2 to 0.2 dB | +0.092 dB | ff_cold | biquad_hq extracted (Magic's netlist) | met |
+| K6 to CA as extracted (k6_ratio, own row) | within 1% of 0.1998 | +0.37% | ff_cold | biquad_hq extracted (Magic's netlist) | met |
 
-biquad_hq is clean in DRC and matches its schematic in LVS in the same run, and the planted faults of both
-configurations were caught.
+biquad_hq is clean in DRC and matches its schematic in LVS in the same run, and the four planted faults were
+caught: the swapped CMFB references (startup), the OTA's cascodes at 0.15 um (ota_gain), the loaded flag that
+reset does not clear (logic_bench) and a switch phase in the layout (LVS). doc/model-fault.md shows that the OTA
+fault moves the model's figures. doc/datasheet.md collects the figures for the integrator.
 
 ![Response](doc/response.png)
 
@@ -70,13 +72,13 @@ points are the transistor-level gains of the passband and stopband records of th
 (`make plots` draws the figure again from the last run). In the passband the points lie within 0.25 dB of the
 model, and below it at 125 and 500 kHz, mostly from the OTAs' finite gain (doc/passband-budget.md).
 
-Open items, with their reasons, are listed in signoff/pending, which CI prints. The in-band noise figure is not
-computed yet.
+Open items, with their reasons, are listed in signoff/pending, which CI prints.
 
 ## Getting started
 
-You need the project's sign-off command `signoff`, ngspice 45 with its shared library (libngspice), the SKY130
-PDK under `$PDK_ROOT` (sky130A) and Python 3.11. `signoff` is the project's sign-off tool: only a last line of
+You need the project's sign-off command `signoff`, ngspice 45 with its shared library (libngspice) and its
+d_cosim Icarus bridge, Icarus Verilog 13, Magic, Yosys, OpenROAD and OpenSTA, OpenROAD-flow-scripts under
+`$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A) and Python 3.11. `signoff` is the project's sign-off tool: only a last line of
 `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failure is on the list in signoff/pending.
 
 Run the filter at typical and print its response (the passband and stopband records at tt, about 8 minutes):
@@ -92,7 +94,7 @@ make test
 ```
 
 Both commands install the Python packages they need (requirements.txt). CI runs `.ci/run`, which calls
-`make test`, draws biquad_hq with `make layout`, then runs `signoff run` on each configuration in signoff/ and
+`make test`, draws and extracts biquad_hq with `make extract`, then runs `signoff run` on each configuration in signoff/ and
 prints signoff/pending.
 
 ## Ports
@@ -140,44 +142,42 @@ CI, and writes doc/crossings.md.
 
 Each run is one ngspice process on one thread. `.ci/run` runs the two configurations side by side, and each
 `signoff run` keeps about eight runs going at once. The figures below come from the clean-clone CI run of
-commit bfd4184 on this session's machine (8 cores), timed per run from the first to the last file written in its
-folder. For the first 27 minutes biquad_hq's four runs shared the 8 cores with the filter's eight, so the runs of
-that time (passband, stopband, thd, hq_response) read up to twice their CPU time. On this machine one ngspice
-run took 2.5 to 5 times as long as in the CI run of commit d8d45fe on the machine of the earlier session (passband
-at tt 1507 s against 309 s, hq_response at tt 1017 s against 168 s).
+commit fd54aa4 on this session's machine (8 cores), timed per run from its deck or command line to its log's
+last write (`python3 scripts/bench_times.py`). They are wall times of runs that shared the machine: eight ngspice
+runs at once took 1.9 times as long each as one run alone (six copies of one biquad_hq run beside two others,
+195 s against 105 s), so the sum reads about twice the CPU time that the same runs take one at a time.
 
 | Bench | Simulated | Runs | s at tt | Longest s (where) | Minutes |
 |---|---|---|---|---|---|
-| passband | 30 us | 4 corners | 1507 | ff_cold stopped at 1800 | 76.7, and 30 at ff_cold |
-| stopband | 20 us | 4 corners | 914 | 1447 (ff_cold) | 73.4 |
-| thd | 35 us | 4 corners | 1300 | ff_cold stopped at 1800 | 64.2, and 30 at ff_cold |
-| psrr | 30 us | 8 samples | 1115 | 1115 (sample 1) | 139.1 |
-| power | 5 us | tt | 164 | 164 | 2.7 |
-| startup | 10 us | 4 corners | 336 | 645 (ff_cold) | 28.1 |
-| stability | AC, both switch states | 4 corners | 119 | 588 (ss_cold) | 28.0 |
-| trim | about 62 us | 8 samples | 1581 | 1624 (sample 8) | 204.8 |
-| trim_span | 20 us | 4 corners | | 985 (ff_cold) | 44.8 |
-| trim_dac, ota, ota_settling, tg | DC, AC and short transients | 18 | | 576 (ota_settling) | 12.6 |
-| hq_response (biquad_hq.toml) | biquad_hq alone | 4 corners | 1017 | 1603 (ff_cold) | 77.9 |
-| planted CMFB fault (startup) | 10 us | 4 corners | | | 18.3 |
-| sum | | | | | about 830 |
+| passband | 30 us | 4 corners | 1276 | 2126 (ff_cold) | 102.5 |
+| stopband | 20 us | 4 corners | 859 | 1416 (ff_cold) | 68.5 |
+| thd | 35 us | 4 corners | 1244 | 1948 (ff_cold) | 96.4 |
+| psrr | 30 us | 8 samples | 705 | 740 | 94.3 |
+| power | 5 us | tt | 173 | 173 | 2.9 |
+| startup, register in Icarus | 8 us | 4 corners | 490 | 529 | 33.3 |
+| stability | AC, both switch states | 4 corners | 65 | 380 (ss_cold) | 16.3 |
+| trim | about 62 us | 8 samples | 1490 | 1490 (sample 1) | 170.5 |
+| trim_span | 20 us | 4 corners | 376 | 636 (ff_cold) | 28.9 |
+| model, block runs and an 8 us record | 8 us | 4 corners | 209 | 341 (ff_cold) | 16.9 |
+| logic, flow | Icarus, OpenROAD | 1 each | 6, 172 | 172 | 3.0 |
+| trim_dac, ota, ota_settling, tg | DC, AC and short transients | 18 | | 502 (ota_settling) | 11.8 |
+| hq_response (biquad_hq.toml) | biquad_hq alone, 30 us | 4 corners | 1153 | 1893 (ff_cold) | 88.7 |
+| planted faults (startup, ota, logic) | | 9 | | 396 (startup at ff_cold) | 25.9 |
+| sum | | | | | about 760 |
 
-The CI run took 107 minutes of wall time and ended in SIGNOFF FAIL for the filter only because the passband and
-thd runs at ff_cold reached signoff's 30-minute time-out; those benches, stopband, psrr, trim_span and
-hq_response now allow 60 minutes. That change has not been through a whole CI run. The sum is far over the
-180 CPU minutes and the 30 minutes of wall time that the plan allows, and the item stands in signoff/pending as
-cpu-budget.
+The CI run took 100 minutes of wall time (22:21 to 00:01). The serial part before the sign-off (tool checks,
+Python packages, unit tests, layout and extraction) took about 1 minute (22:21:10 to 22:22:17). The sum is far over the 180 CPU minutes
+and the 30 minutes of wall time that the plan allows, and the item stands in signoff/pending as cpu-budget.
 
 Most of the time goes into settling before the records and into the clock edges, where ngspice takes about 90
-time points a clock period. The passband, stopband, thd and psrr runs started cold, and the operating point left
-the OTA outputs near 0.1 V, so the common mode's climb rang biquad_hq's high-Q pole. The stopband and trim runs
-now start from the quiescent filter (benches/quiescent.sp): the stopband record starts at 12 us in place of
-22 us, and a trim sample is about 15 us shorter. The passband and hq_response tones sit at and near the pole and
-ring it themselves, and shorter thd and psrr records read 3 to 4 dB and 0.3 to 0.5 dB off, so those keep their
-lengths (design-failure note on the cold-start ring). Three attempts at the rest are recorded as design
-failures: a smooth tone envelope, looser simulator tolerances and a clock without breakpoints. The extracted
-biquad_hq costs 38% more a Newton iteration than its schematic (236 transistors, one a finger, against about
-140), which a netlist with the fingers of each device merged would take back; that is not built.
+time points a clock period. The stopband, trim and model runs start from the quiescent filter
+(benches/quiescent.sp). The passband and hq_response tones sit at and near the high-Q pole and ring it
+themselves, and shorter thd and psrr records read 3 to 4 dB and 0.3 to 0.5 dB off, so those keep their lengths
+(design-failure note on the cold-start ring). Three attempts at the rest are recorded as design failures: a
+smooth tone envelope, looser simulator tolerances and a clock without breakpoints. The merged netlist of
+biquad_hq (see Layout) took the filter's runs from 236 extracted transistors to 90 in that block; against the CI
+run of commit bfd4184 the stopband runs at tt and ss_hot ended 1 minute earlier and the trim samples 1 to 3
+minutes earlier, while the passband and thd runs at ff_cold, stopped at 30 minutes there, now ran to their end.
 
 ## Layout
 
@@ -188,13 +188,44 @@ corners: its gain at 125 to 500 kHz against its charge model (hq_gain) and its K
 (k6_ratio, a row of the project's own). doc/layout.md gives its floorplan, arrays, track plan and extracted
 figures.
 
+The filter's rows run on the same extraction with the parallel fingers of each device merged into one
+multi-finger device (`make extract`, python3 -m filtertools.merge_fingers, into build/extracted). A drawn finger
+is one transistor in Magic's netlist, 236 in all, and the merged netlist holds 90 with every capacitance kept,
+so the whole filter simulates in about three quarters of the time (the model bench's filter record at tt took
+136 s of CPU against 182 s, side by side on copies of commit 424f83b). A device of nf fingers carries exactly the
+current of nf single fingers in the kit's models (14 fingers of 10 um against one device of nf = 14 and 140 um,
+checked with an operating point at tt), and the model bench's record at tt moved by 0.002 dB between the two
+netlists. Eight dummies with every terminal on one net are left out. signoff/biquad_hq.toml keeps Magic's own
+netlist for the block's rows.
+
+## Model, trim register and noise
+
+The real-number model in model/ steps each section's charge equations once a clock phase, with each OTA's gain,
+settling error and offset and the capacitors of the netlists (biquad_hq's extracted ratios). The model bench
+measures those parameters at every corner, runs the model and a transistor record of the whole filter with the
+same 500 kHz input, and prints their difference (model_agreement). `make model-response` and `make model-sndr`
+write its 0 to 5 MHz response and its long-record SNDR to doc/model.md, and `make corners-report` the model's
+stopband and alias rejection at every corner to doc/corners.md.
+
+The trim register (rtl/trim_reg.sv, doc/trim_register.md) holds the code, takes the tester's writes and reloads
+the stored code after every reset. Its testbench in benches/logic runs around the model in Icarus (`make logic`),
+and `make flow` takes it through the stock OpenROAD flow for sky130hd (flow/). The startup bench drives the
+trim DAC through the register under ngspice's d_cosim.
+
+`make noise` estimates the in-band output noise from each OTA's .noise and the kT/C of every switched capacitor
+(doc/noise.md), because ngspice has no periodic noise analysis. doc/datasheet.md collects the figures for the
+integrator.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block. Most are hand-written. The device lines of ota.spice and bias.spice were first typed out by a throwaway script and have been edited by hand since. The capacitor blocks of s1_core, hq_core and lq_core are written by `python3 -m filtertools.capacitors --write`, and say so |
-| benches/ | ngspice testbenches and their shared fixture, block testbenches in benches/blocks |
-| filtertools/ | capacitor script and charge model, record reading, coherent DFT, post scripts, trim search and trim bench |
+| benches/ | ngspice testbenches and their shared fixture, block testbenches in benches/blocks, the trim register's Icarus testbench in benches/logic |
+| filtertools/ | capacitor script and charge model, record reading, coherent DFT, post scripts, trim search and trim bench, the model, logic and flow benches, the noise estimate and the reports |
+| model/ | the real-number SystemVerilog model of the cascade |
+| rtl/ | the trim register in SystemVerilog |
+| flow/ | the stock OpenROAD flow's settings and the trim register's SDC |
 | layout/ | the Magic script that draws biquad_hq |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | tests/ | unit tests, test inputs in tests/cases and planted faults in tests/faults |
