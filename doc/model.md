@@ -65,8 +65,9 @@ The response was run at commit 8a97d64 with `make model-response`: 199 tones of
 <!-- begin sndr -->
 ## Long-record SNDR
 
-The SNDR was run at commit 8a97d64 with `make model-sndr`: one coherent tone (41 cycles in
+The SNDR was run at commit 165c302 with local changes with `make model-sndr`: one coherent tone (41 cycles in
 4096 output samples, after 1000 periods of settling) through the model with every OTA's cubic term
-and white output noise of 407.1 uV rms drawn from seed 7 (no build/noise/noise.json, so the differential kT/C of one 50 fF unit a side at 27 C stands in). The noise is an estimate,
-because ngspice has no periodic noise analysis. The SNDR is 56.89 dB over DC to 5 MHz, for a 0.4 V peak differential input at 100.098 kHz. Without the noise, the cubic terms alone give 102.67 dB.
+and white output noise drawn from seed 7, 3120.9 uV rms a sample, so that 986.9 uV rms
+falls in the band (the in-band estimate of make noise, total_rms_v of noise.json). The noise is an estimate from .noise and kT/C, because ngspice has no periodic noise
+analysis. The SNDR is 49.14 dB over DC to 500 kHz, for a 0.4 V peak differential input at 100.098 kHz. Without the noise, the cubic terms alone give 102.67 dB.
 <!-- end sndr -->
