@@ -22,9 +22,9 @@ tran 100n 8.05u 50n 10n
 linearize
 
 * code that the register holds at the end, signed as the DAC reads it
-let last_point = length(time) - 1
-let magnitude = 8*(v(trim3)[last_point] gt 0.9) + 4*(v(trim2)[last_point] gt 0.9) + 2*(v(trim1)[last_point] gt 0.9) + (v(trim0)[last_point] gt 0.9)
-let register_code = magnitude*(1 - 2*(v(trim4)[last_point] gt 0.9))
+let last = length(time) - 1
+let magnitude = 8*(v(trim3)[last] gt 0.9) + 4*(v(trim2)[last] gt 0.9) + 2*(v(trim1)[last] gt 0.9) + (v(trim0)[last] gt 0.9)
+let register_code = magnitude*(1 - 2*(v(trim4)[last] gt 0.9))
 echo "register_code = $&register_code"
 
 * worst common-mode error of the five OTAs
@@ -40,7 +40,6 @@ let m345 = (m34 + e5 + abs(m34 - e5))/2
 let cm_error = (m12 + m345 + abs(m12 - m345))/2
 
 * worst bias error against the settled values, in units of the 2% window
-let last = length(time) - 1
 let b1 = abs(v(xdut.vbn)/v(xdut.vbn)[last] - 1)
 let b2 = abs(v(xdut.vbnc)/v(xdut.vbnc)[last] - 1)
 let b3 = abs((v(vdd) - v(xdut.vbp))/(v(vdd)[last] - v(xdut.vbp)[last]) - 1)

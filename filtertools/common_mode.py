@@ -1,7 +1,6 @@
 """Output common mode of the running filter at every corner, on the netlists of a sign-off run"""
 
 import argparse
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from filtertools.hq_response import FATAL
+from filtertools.model_bench import BenchError, simulate
 from filtertools.record import RecordError, sample_record
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,11 +64,10 @@ def measure(corner_folder, work):
             raise CommonModeError(f"{corner_folder / name} is missing")
     deck = Path(work) / "common_mode.sp"
     deck.write_text(DECK.format(folder=corner_folder, root=ROOT, record=RECORD))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True, check=False)
-    text = done.stdout + done.stderr
-    fatal = [line.strip() for line in text.splitlines() if FATAL.search(line)]
-    if done.returncode != 0 or fatal:
-        raise CommonModeError(f"ngspice failed at {corner_folder.name}: {'; '.join(fatal[:3]) or done.returncode}")
+    try:
+        simulate(deck, Path(work) / "common_mode.log")
+    except BenchError as problem:
+        raise CommonModeError(f"{corner_folder.name}: {problem}") from None
     try:
         return [float(np.mean(sample_record(Path(work) / RECORD, FIRST_SAMPLE, SAMPLES, pair=pair)))
                 for pair in range(3)]

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from filtertools import capacitors, model
+from filtertools.hq_response import FATAL
 from filtertools.record import RecordError, sample_record
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,11 +35,6 @@ SETTLE_TIME = 40e-9
 SWING = 0.6
 RECORD = "record.txt"
 SWEEP = "ota_sweep.txt"
-
-# lines of an ngspice log that void a run
-FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                   r"could not find a valid modelname|singular matrix|unable to open input file|"
-                   r"^too (few|many) parameters for subcircuit|no such command|^undefined parameter")
 
 BLOCKS = """model blocks: OTA transfer, OTA closed-loop bandwidth in the output integrator, anti-alias resistor
 .include {header}
