@@ -10,14 +10,17 @@ from pathlib import Path
 
 import numpy as np
 
-from filtertools import capacitors, dft
+from filtertools import capacitors, dft, modefit
 from filtertools.record import CLOCK_HZ, RecordError, sample_record
 
 ROOT = Path(__file__).resolve().parent.parent
 TONES_HZ = [125e3, 250e3, 375e3, 500e3]
 TONE_PHASES = [0.0, 1.3, 2.9, 4.4]
 TONE_PEAK = 0.1
-FIRST_SAMPLE = 22.05e-6
+# The tones switch on at time zero and ring the block's own pole (radius about 0.968 a clock period); the
+# record starts before that ring has gone, and the fit takes it out with the tones (filtertools.modefit)
+FIRST_SAMPLE = 5.05e-6
+MODES = 1
 SAMPLES = 80
 RECORD = "record.txt"
 K6_LIMIT_PCT = 1.0
@@ -144,7 +147,12 @@ def simulate(deck, log):
 def measured_gains(record):
     """Gain of each tone in dB, from the record sampled at the falling clk edges."""
     samples = sample_record(record, FIRST_SAMPLE, SAMPLES, CLOCK_HZ)
-    return dft.gain_db(samples, CLOCK_HZ, TONES_HZ, TONE_PEAK)
+    phasors, offset, poles = modefit.fit(samples, CLOCK_HZ, TONES_HZ, MODES)
+    for pole in poles:
+        progress(f"fitted mode: pole radius {abs(pole):.5f} a clock period at "
+                 f"{abs(np.angle(pole)) * CLOCK_HZ / (2 * math.pi) / 1e3:.1f} kHz")
+    progress(f"fitted offset {offset * 1e3:+.4f} mV")
+    return [20 * math.log10(abs(phasor) / TONE_PEAK) for phasor in phasors]
 
 
 def model_gains(values=None):
@@ -196,7 +204,7 @@ def main(argv=None):
     try:
         record = simulate(write_deck(folder, header, netlist), folder / "hq_response.log")
         measured = measured_gains(record)
-    except (BenchError, RecordError, dft.ToneError, OSError) as problem:
+    except (BenchError, RecordError, dft.ToneError, modefit.FitError, OSError) as problem:
         sys.exit(f"hq_response: {problem}")
 
     for frequency, got, want in zip(TONES_HZ, measured, reference):

@@ -6,7 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-from filtertools import dft
+import numpy as np
+
+from filtertools import dft, modefit
 from filtertools.record import CLOCK_HZ, RecordError, sample_record
 
 PASSBAND_KHZ = [125, 250, 375, 500]
@@ -58,6 +60,29 @@ def read_samples(options):
     return sample_record(path, options.first, options.samples, options.fs, options.pair)
 
 
+def tone_phasors(options, samples, frequencies):
+    """Complex peak of each tone: the coherent DFT of a settled record, or the fit that takes out the
+    filter's decaying modes (filtertools.modefit) where --modes is given."""
+    if options.modes is None:
+        return dft.tone_phasors(samples, options.fs, frequencies)
+    phasors, offset, poles = modefit.fit(samples, options.fs, frequencies, options.modes)
+    for pole in poles:
+        progress(f"fitted mode: pole radius {abs(pole):.5f} a clock period at "
+                 f"{abs(math.atan2(pole.imag, pole.real)) * options.fs / (2 * math.pi) / 1e3:.1f} kHz")
+    progress(f"fitted offset {offset * 1e3:+.4f} mV")
+    return phasors
+
+
+def gains_db(options, samples, frequencies, input_peak):
+    output = np.abs(tone_phasors(options, samples, frequencies))
+    gains = []
+    for frequency, peak in zip(frequencies, output):
+        if peak == 0:
+            raise dft.ToneError(f"no output at the tone at {frequency:g} Hz")
+        gains.append(20 * math.log10(peak / input_peak))
+    return gains
+
+
 def report_gains(name, frequencies, gains):
     for frequency, gain in zip(frequencies, gains):
         progress(f"{name} at {frequency / 1e3:g} kHz: {gain:.4f} dB")
@@ -78,7 +103,7 @@ def tones_hz(tones_khz, default_khz):
 def passband(options):
     frequencies = tones_hz(options.tones, PASSBAND_KHZ)
     samples = read_samples(options)
-    gains = dft.gain_db(samples, options.fs, frequencies, options.amplitude)
+    gains = gains_db(options, samples, frequencies, options.amplitude)
     report_gains("gain", frequencies, gains)
     progress(f"worst passband gain {dft.farthest_from(gains, 0.0):.4f} dB")
     return [("gain_db", gain) for gain in gains]
@@ -94,7 +119,7 @@ def stopband(options):
     for landing, product in dft.colliding_products(bins, options.samples):
         progress(f"warning: product {product} of bins lands on tone bin {landing}")
 
-    gains = dft.gain_db(samples, options.fs, main + extra, options.amplitude)
+    gains = gains_db(options, samples, main + extra, options.amplitude)
     main_gains, extra_gains = gains[:len(main)], gains[len(main):]
     report_gains("gain", main, main_gains)
     report_gains("extra gain", extra, extra_gains)
@@ -109,13 +134,42 @@ def thd(options):
         raise UsageError(f"--highest-harmonic {options.highest_harmonic} counts no harmonic")
     samples = read_samples(options)
     harmonics = range(2, options.highest_harmonic + 1)
-    distortion = dft.thd_dbc(samples, options.fs, fundamental, harmonics)
+    if options.modes is None:
+        distortion = dft.thd_dbc(samples, options.fs, fundamental, harmonics)
+        peak = abs(dft.tone_phasors(samples, options.fs, [fundamental])[0])
+    else:
+        distortion, peak = fitted_thd(options, samples, fundamental, harmonics)
     if not math.isfinite(distortion):
         raise dft.ToneError("no harmonic content at all, so THD has no finite value")
-    peak = abs(dft.tone_phasors(samples, options.fs, [fundamental])[0])
     progress(f"fundamental {2 * peak:.4f} Vpp, THD {distortion:.2f} dBc "
              f"over harmonics 2 to {options.highest_harmonic}")
     return [("thd_dbc", distortion), ("fundamental_vpp", 2 * peak)]
+
+
+def folded(frequency, fs):
+    """Frequency into which a tone aliases, between DC and fs / 2."""
+    frequency %= fs
+    return fs - frequency if frequency > fs / 2 else frequency
+
+
+def fitted_thd(options, samples, fundamental, harmonics):
+    """THD in dBc and the fundamental's peak, from the fit with the harmonics folded by the sampling."""
+    tones = [fundamental]
+    for order in harmonics:
+        frequency = folded(order * fundamental, options.fs)
+        if min(frequency, options.fs / 2 - frequency) < 1e-6 * options.fs:
+            raise dft.ToneError(f"harmonic {order} aliases onto DC or fs/2")
+        if abs(frequency - fundamental) < 1e-6 * options.fs:
+            raise dft.ToneError(f"harmonic {order} aliases onto the fundamental")
+        # harmonics that alias together share one tone
+        if all(abs(frequency - other) >= 1e-6 * options.fs for other in tones):
+            tones.append(frequency)
+    phasors = np.abs(tone_phasors(options, samples, tones))
+    peak = phasors[0]
+    if peak == 0:
+        raise dft.ToneError(f"no output at the fundamental {fundamental:g} Hz")
+    power = float(np.sum(phasors[1:] ** 2))
+    return (10 * math.log10(power / peak ** 2) if power > 0 else -math.inf), peak
 
 
 def psrr(options):
@@ -123,7 +177,7 @@ def psrr(options):
     if not options.ripple > 0:
         raise UsageError(f"ripple amplitude {options.ripple} V must be positive")
     samples = read_samples(options)
-    output = abs(dft.tone_phasors(samples, options.fs, [ripple])[0])
+    output = abs(tone_phasors(options, samples, [ripple])[0])
     if output == 0:
         raise dft.ToneError(f"no output at the ripple frequency {ripple:g} Hz")
     rejection = 20 * math.log10(options.ripple / output)
@@ -156,6 +210,9 @@ def parser():
         bench.add_argument("--record", help="wrdata file (default $SIGNOFF_DIR/record.txt)")
         bench.add_argument("--pair", type=int, default=0,
                            help="column pair of the differential output (default 0)")
+        bench.add_argument("--modes", type=int,
+                           help="fit the record with this many decaying complex modes of the filter "
+                                "(filtertools.modefit) in place of the coherent DFT of a settled record")
         if name in ("passband", "stopband"):
             bench.add_argument("--tones", type=number_list,
                                help="tones in kHz, comma-separated")
@@ -189,7 +246,7 @@ def main(argv=None):
         if not math.isfinite(options.first):
             raise UsageError(f"--first {options.first} must be a time in seconds")
         figures = measure(options)
-    except (RecordError, dft.ToneError, UsageError) as error:
+    except (RecordError, dft.ToneError, modefit.FitError, UsageError) as error:
         print(f"post {options.bench}: error: {error}", file=sys.stderr)
         return 1
 

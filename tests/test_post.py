@@ -179,3 +179,26 @@ def test_command_line_entry(tmp_path):
     assert done.returncode == 1
     assert done.stdout == ""
     assert "none.txt: no such file" in done.stderr
+
+
+def test_passband_fit_takes_out_the_ring(tmp_path, capsys):
+    gains = [-0.1, -0.2, -0.3, -0.5]
+    frequencies = [125e3, 250e3, 375e3, 500e3]
+    record = write_tones(tmp_path / "record.txt", [
+        (frequency, peak_for(gain), 0.4 * index)
+        for index, (frequency, gain) in enumerate(zip(frequencies, gains))])
+    # a decaying ring at 520 kHz, 0.968 a clock period, 10 mV at the first sample
+    rows = []
+    for line in record.read_text().splitlines():
+        time, value = (float(token) for token in line.split())
+        ring = 0.01 * 0.968 ** ((time - 6.05e-6) * 1e7) * math.cos(2 * math.pi * 520e3 * time)
+        rows.append(f" {time:.8e}  {value + ring:.8e} \n")
+    record.write_text("".join(rows))
+
+    status, lines, errors = run(capsys, "passband", "--first", 6.05e-6, "--record", record)
+    assert status == 0 and lines != ["gain_db = -0.1000", "gain_db = -0.2000", "gain_db = -0.3000",
+                                     "gain_db = -0.5000"]
+    status, lines, errors = run(capsys, "passband", "--first", 6.05e-6, "--record", record, "--modes", "1")
+    assert status == 0
+    assert lines == ["gain_db = -0.1000", "gain_db = -0.2000", "gain_db = -0.3000", "gain_db = -0.5000"]
+    assert "fitted mode: pole radius 0.968" in errors
