@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from filtertools import modefit
 from filtertools.spice_shared import Spice, SpiceError
 from filtertools.trim_search import search_trim, trim_bits
 
@@ -17,7 +18,11 @@ SAMPLE_PHASE = 50e-9
 SETTLE = 8e-6
 END_SETTLE = 7e-6
 STEP_SETTLE = 3e-6
-SPAN_SETTLE = 6e-6
+# a full-code step rings biquad_lq's pole; its settled value comes from a fit of the offset and one decaying
+# mode to the samples from SPAN_SKIP after the step (filtertools.modefit), which in trim samples 1 and 2 read
+# within 0.03 mV of the same fit over 6 us (design-failure note on the fitted ring)
+SPAN_SETTLE = 2.5e-6
+SPAN_SKIP = 0.2e-6
 SUPPLY_SETTLE = 5e-6
 WINDOW_PERIODS = 10
 # 19 clock periods are one period of biquad_hq's pole at 526 kHz, so a mean over them takes out most of
@@ -112,6 +117,22 @@ class Filter:
         progress(f"supply moved to {supply:g} V: {offset * 1e3:+.3f} mV")
         return offset
 
+    def fitted_step(self, code, settle=SPAN_SETTLE):
+        """Offset at a code, settled value from the fit of the samples after the step."""
+        self.set_code(code)
+        start = self.stop_at
+        self.stop_at += settle
+        self.spice.command("delete all")
+        self.spice.command(f"stop when time = {self.stop_at}")
+        self.spice.command("resume")
+        time = self.spice.vector("time")
+        output = self.spice.vector("v(outp)") - self.spice.vector("v(outn)")
+        if time[-1] < self.stop_at - CLOCK_PERIOD:
+            raise SpiceError(f"the run stopped at {time[-1]:.4g} s, before {self.stop_at:.4g} s")
+        offset = fitted_offset(time, output, start + SPAN_SKIP)
+        progress(f"code {code:+d}: {offset * 1e3:+.3f} mV (fitted)")
+        return offset
+
     def resume(self, settle, periods=WINDOW_PERIODS):
         self.stop_at += settle
         self.spice.command("delete all")
@@ -136,6 +157,18 @@ def window_mean(time, output, periods=WINDOW_PERIODS):
     return float(np.mean(np.interp(instants, time, output)))
 
 
+def fitted_offset(time, output, start):
+    """Settled offset from the sampling instants after start: the fit of a constant and one decaying mode."""
+    first = np.ceil((start - SAMPLE_PHASE) / CLOCK_PERIOD)
+    last = np.floor((time[-1] - SAMPLE_PHASE) / CLOCK_PERIOD)
+    instants = np.arange(first, last + 1) * CLOCK_PERIOD + SAMPLE_PHASE
+    try:
+        _, offset, _ = modefit.fit(np.interp(instants, time, output), 1 / CLOCK_PERIOD, [], modes=1)
+    except modefit.FitError as error:
+        raise SpiceError(f"the record after {start:.4g} s cannot be fitted: {error}") from None
+    return offset
+
+
 def write_deck(folder, header, netlist):
     path = Path(folder) / "trim.sp"
     path.write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
@@ -144,8 +177,8 @@ def write_deck(folder, header, netlist):
 
 def span(circuit, zero):
     """Output shift at full code of either sign from the offset at code 0."""
-    up = circuit.step(SPAN_CODE, SPAN_SETTLE) - zero
-    down = circuit.step(-SPAN_CODE, SPAN_SETTLE) - zero
+    up = circuit.fitted_step(SPAN_CODE) - zero
+    down = circuit.fitted_step(-SPAN_CODE) - zero
     return up, down
 
 

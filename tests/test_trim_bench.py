@@ -56,3 +56,12 @@ def test_ring_window_takes_out_the_high_q_ring():
             worst[periods] = max(worst[periods], abs(window_mean(time, ringing, periods) - 3e-3))
     assert worst[RING_PERIODS] < 1e-5
     assert worst[WINDOW_PERIODS] > 0.4e-3
+
+
+def test_fitted_offset_reads_through_a_ring():
+    from filtertools.trim_bench import fitted_offset
+    time = np.arange(0, 2.5e-6, 1e-9)
+    ring = 5e-3 * np.exp(-time / 0.6e-6) * np.cos(2 * np.pi * 1.1e6 * time)
+    output = 18e-3 + ring
+    assert abs(window_mean(time, output) - 18e-3) > 1e-5
+    assert fitted_offset(time, output, 0.2e-6) == pytest.approx(18e-3, abs=1e-6)
