@@ -1,7 +1,22 @@
-"""Tester offset trim on the transistor-level filter"""
+"""Tester offset trim on the transistor-level filter
+
+A trim sample searches, holds and spans the code at 27 C and 1.8 V, then holds the chosen code at each end of
+temperature, 1.62 V and then 1.98 V, each end after a reset, in one ngspice process with ideal code sources
+on the DAC, so that every run sees one mismatch draw.
+
+With --register the trim register runs in Icarus (d_cosim) and drives the DAC: the tester writes each code
+through sclk, sdi and sle, and at each end the register reloads the chosen code from nv_code and nv_valid
+after its reset, as in the product. d_cosim runs Icarus once a process, so each part (27 C, and each end) runs
+in an ngspice process of its own on one deck with one seed, and so one mismatch draw; the quiescent starts
+still come from the ideal sources' deck in the bench's process. Any XSPICE instance in the circuit makes
+ngspice take about three times the time points at the clock edges, so this mode takes about 3.5 times as
+long and runs outside the sign-off (design-failure note on the register under d_cosim).
+"""
 
 import argparse
+import json
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -29,6 +44,9 @@ WINDOW_PERIODS = 10
 # the ring that a start or a supply step leaves; code steps ring biquad_lq's pole and keep the short window
 RING_PERIODS = 19
 RUN_LIMIT = 60e-6
+# tester timing: half an sclk period, and sle held for the two synchroniser stages and the load
+SCLK_HALF = 20e-9
+SLE_HOLD = 400e-9
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 1.8
 SPAN_CODE = 15
@@ -41,7 +59,7 @@ DECK = """trim: input shorted, offset searched by the tester's successive approx
 .include {netlist}
 .include {root}/benches/sections.sp
 .include {root}/benches/fixture.sp
-.include {root}/benches/trim_zero.sp
+.include {root}/benches/{codes}
 .include {root}/benches/quiescent.sp
 
 Vdd vdd vss {{vdd}}
@@ -49,9 +67,13 @@ Vdd vdd vss {{vdd}}
 * input shorted at mid-supply
 Vsp src_p vss {{vdd/2}}
 Vsn src_n vss {{vdd/2}}
-.save v(outp) v(outn) v(xdut.vcmo) v(xdut.vcmi) v(xdut.vbcm)
+.save v(outp) v(outn) v(xdut.vcmo) v(xdut.vcmi) v(xdut.vbcm) {saved}
 .end
 """
+# the register's deck, and the deck with ideal code sources that gives the quiescent starts
+REGISTER = ("trim_register.sp", "trim_register_tester.sp", "v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)")
+IDEAL = ("trim_quiescent.sp", "trim_zero.sp", "")
+VVP = "trim_reg.vvp"
 
 
 def progress(message):
@@ -61,20 +83,41 @@ def progress(message):
 class Filter:
     """The filter in one ngspice process, so that every step sees one mismatch draw."""
 
-    def __init__(self, deck):
+    def __init__(self, deck, register):
         self.spice = Spice()
         self.spice.load(deck)
+        self.register = register
         self.supply = None
+        self.code = 0
         self.stop_at = 0.0
 
-    def start(self, temperature, supply, code, settle=SETTLE):
+    def quiescent(self, temperature, supply):
+        """vcmo, vcmi and vbcm of an operating point at the temperature and supply (ideal code sources only)."""
+        if self.register:
+            raise SpiceError("an operating point with the register would leave d_cosim unable to run again")
         self.spice.command(f"alterparam vdd = {supply}")
         self.spice.command("reset")
         self.spice.command(f"option temp = {temperature}")
-        self.quiescent()
+        self.spice.command("op")
+        return [float(self.spice.vector(f"v(xdut.{node})")[0]) for node in ("vcmo", "vcmi", "vbcm")]
+
+    def start(self, temperature, supply, references, stored=None, settle=SETTLE):
+        """One run from the quiescent filter: references from Filter.quiescent, stored the code that storage
+        offers the register (None for nv_valid low, which leaves code 0). The only reset comes before the run."""
+        self.spice.command(f"alterparam vdd = {supply}")
+        for param, value in zip(("ic_vcmo", "ic_vcmi", "ic_vbcm"), references):
+            self.spice.command(f"alterparam {param} = {value:.6f}")
+        if stored is not None and self.register:
+            sign, magnitude = trim_bits(stored)
+            bits = [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
+            self.spice.command("alterparam nv_valid = 1")
+            for name, bit in zip(("nv4", "nv3", "nv2", "nv1", "nv0"), bits):
+                self.spice.command(f"alterparam {name} = {bit}")
+        self.spice.command("reset")
         self.spice.command(f"option temp = {temperature}")
         self.supply = supply
-        self.set_code(code)
+        if not self.register:
+            self.set_sources(stored or 0)
         self.stop_at = settle
         self.spice.command("delete all")
         self.spice.command(f"stop when time = {self.stop_at}")
@@ -82,49 +125,66 @@ class Filter:
         used = self.spice.temperatures()[-1]
         if abs(used - temperature) > 1e-6:
             raise SpiceError(f"asked for {temperature} C, ngspice ran at {used} C")
-        progress(f"run at {used:g} C and {supply:g} V, code {code:+d}")
+        progress(f"run at {used:g} C and {supply:g} V, {self.holder()} {self.held_code():+d}")
         return self.offset(RING_PERIODS)
 
-    def quiescent(self):
-        """Start from the quiescent filter: the .ic voltages of quiescent.sp from an operating point here."""
-        self.spice.command("op")
-        for param, node in (("ic_vcmo", "vcmo"), ("ic_vcmi", "vcmi"), ("ic_vbcm", "vbcm")):
-            value = float(self.spice.vector(f"v(xdut.{node})")[0])
-            self.spice.command(f"alterparam {param} = {value:.6f}")
-        self.spice.command("reset")
+    def holder(self):
+        return "register holds" if self.register else "code sources hold"
 
-    def set_code(self, code):
+    def set_sources(self, code):
+        """Ideal code sources at the supply, where no register drives the DAC."""
         sign, magnitude = trim_bits(code)
         bits = [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
         for name, bit in zip(("vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"), bits):
             self.spice.command(f"alter {name} dc = {bit * self.supply}")
+        self.code = code
+
+    def held_code(self):
+        """Signed code on the register's outputs, as the DAC reads it, or the one the ideal sources hold."""
+        if not self.register:
+            return self.code
+        high = [self.spice.vector(f"v(trim{bit})")[-1] > self.supply / 2 for bit in (4, 3, 2, 1, 0)]
+        magnitude = 8 * high[1] + 4 * high[2] + 2 * high[3] + high[4]
+        return -magnitude if high[0] else magnitude
+
+    def advance(self, duration):
+        self.stop_at += duration
+        self.spice.command("delete all")
+        self.spice.command(f"stop when time = {self.stop_at}")
+        self.spice.command("resume")
+
+    def write(self, code):
+        """The tester shifts the code in on sclk and sdi, sign bit first, and raises sle; or the ideal sources
+        take it at once."""
+        if not self.register:
+            self.set_sources(code)
+            return
+        sign, magnitude = trim_bits(code)
+        for bit in [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]:
+            self.spice.command(f"alter vsdi dc = {bit * self.supply}")
+            self.advance(SCLK_HALF)
+            self.spice.command(f"alter vsclk dc = {self.supply}")
+            self.advance(SCLK_HALF)
+            self.spice.command("alter vsclk dc = 0")
+        self.spice.command("alter vsdi dc = 0")
+        self.spice.command(f"alter vsle dc = {self.supply}")
+        self.advance(SLE_HOLD)
+        self.spice.command("alter vsle dc = 0")
+        held = self.held_code()
+        if held != code:
+            raise SpiceError(f"the tester wrote code {code:+d}, the register holds {held:+d}")
 
     def step(self, code, settle=STEP_SETTLE):
-        self.set_code(code)
+        self.write(code)
         offset = self.resume(settle)
         progress(f"code {code:+d}: {offset * 1e3:+.3f} mV")
         return offset
 
-    def move_supply(self, supply, code):
-        """Move the supply, the input common mode and the clock's amplitude together, mid-run."""
-        self.supply = supply
-        self.spice.command(f"alter vdd dc = {supply}")
-        self.spice.command(f"alter vsp dc = {supply / 2}")
-        self.spice.command(f"alter vsn dc = {supply / 2}")
-        self.spice.command(f"alter @vclk[pulse] = [ 0 {supply} 0 1n 1n 49n 100n ]")
-        self.set_code(code)
-        offset = self.resume(SUPPLY_SETTLE, RING_PERIODS)
-        progress(f"supply moved to {supply:g} V: {offset * 1e3:+.3f} mV")
-        return offset
-
     def fitted_step(self, code, settle=SPAN_SETTLE):
-        """Offset at a code, settled value from the fit of the samples after the step."""
-        self.set_code(code)
+        """Offset at a code, settled value from the fit of the samples after the code reached the DAC."""
+        self.write(code)
         start = self.stop_at
-        self.stop_at += settle
-        self.spice.command("delete all")
-        self.spice.command(f"stop when time = {self.stop_at}")
-        self.spice.command("resume")
+        self.advance(settle)
         time = self.spice.vector("time")
         output = self.spice.vector("v(outp)") - self.spice.vector("v(outn)")
         if time[-1] < self.stop_at - CLOCK_PERIOD:
@@ -133,11 +193,22 @@ class Filter:
         progress(f"code {code:+d}: {offset * 1e3:+.3f} mV (fitted)")
         return offset
 
+    def move_supply(self, supply):
+        """Move the supply, the input common mode and the clock's amplitude together, mid-run; the register's
+        outputs follow the supply."""
+        self.supply = supply
+        self.spice.command(f"alter vdd dc = {supply}")
+        self.spice.command(f"alter vsp dc = {supply / 2}")
+        self.spice.command(f"alter vsn dc = {supply / 2}")
+        self.spice.command(f"alter @vclk[pulse] = [ 0 {supply} 0 1n 1n 49n 100n ]")
+        if not self.register:
+            self.set_sources(self.code)
+        offset = self.resume(SUPPLY_SETTLE, RING_PERIODS)
+        progress(f"supply moved to {supply:g} V: {offset * 1e3:+.3f} mV, {self.holder()} {self.held_code():+d}")
+        return offset
+
     def resume(self, settle, periods=WINDOW_PERIODS):
-        self.stop_at += settle
-        self.spice.command("delete all")
-        self.spice.command(f"stop when time = {self.stop_at}")
-        self.spice.command("resume")
+        self.advance(settle)
         return self.offset(periods)
 
     def offset(self, periods=WINDOW_PERIODS):
@@ -169,9 +240,10 @@ def fitted_offset(time, output, start):
     return offset
 
 
-def write_deck(folder, header, netlist):
-    path = Path(folder) / "trim.sp"
-    path.write_text(DECK.format(header=header, netlist=netlist, root=ROOT))
+def write_deck(folder, header, netlist, kind):
+    name, codes, saved = kind
+    path = (Path(folder) / name).resolve()
+    path.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, codes=codes, saved=saved))
     return path
 
 
@@ -182,31 +254,18 @@ def span(circuit, zero):
     return up, down
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--span", action="store_true", help="measure the trim span at the corner instead of trimming")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"trim: {missing} is not set; run this bench through signoff")
+def part(job, circuit=None):
+    """One part of the sample: on the register's deck in a process of its own, or on the ideal sources' deck
+    in the bench's process (circuit given); returns its readings."""
+    circuit = circuit or Filter(job["deck"], register=True)
+    if job["part"] == "span":
+        zero = circuit.start(job["temperature"], job["supply"], job["references"])
+        progress(f"code +0: {zero * 1e3:+.3f} mV")
+        up, down = span(circuit, zero)
+        return {"up": up, "down": down}
 
-    try:
-        circuit = Filter(write_deck(folder, header, netlist))
-        if arguments.span:
-            zero = circuit.start(temperature, supply, 0)
-            progress(f"code +0: {zero * 1e3:+.3f} mV")
-            up, down = span(circuit, zero)
-            print(f"span_positive_mv = {up * 1e3:.4f}")
-            print(f"span_negative_mv = {down * 1e3:.4f}")
-            return
-
-        # search at 27 C and 1.8 V
-        untrimmed = circuit.start(TRIM_TEMPERATURE, TRIM_SUPPLY, 0)
+    if job["part"] == "search":
+        untrimmed = circuit.start(TRIM_TEMPERATURE, TRIM_SUPPLY, job["references"])
         progress(f"untrimmed offset {untrimmed * 1e3:+.3f} mV")
         first = [untrimmed]
 
@@ -221,30 +280,109 @@ def main(argv=None):
 
         # hold the chosen code at 27 C, one more step where the last probe was another code
         last_code, last_offset = result.steps[-1]
-        held = [circuit.step(code) if last_code != code else last_offset]
-        codes = [code]
+        held = circuit.step(code) if last_code != code else last_offset
         up, down = span(circuit, untrimmed)
+        return {"untrimmed": untrimmed, "code": code, "held": held, "up": up, "down": down}
 
-        # hold it at both ends of temperature, low supply then high
-        for end_temperature in END_TEMPERATURES:
-            held.append(circuit.start(end_temperature, LOW_SUPPLY, code, END_SETTLE))
-            held.append(circuit.move_supply(HIGH_SUPPLY, code))
-            codes += [code, code]
+    # an end of temperature: storage offers the chosen code, which the register loads after its reset
+    code = job["code"]
+    low = circuit.start(job["temperature"], LOW_SUPPLY, job["references"], stored=code, settle=END_SETTLE)
+    low_code = circuit.held_code()
+    high = circuit.move_supply(HIGH_SUPPLY)
+    return {"low": low, "high": high, "codes": [low_code, circuit.held_code()]}
+
+
+def run_part(folder, job):
+    """Run one part on the register's deck in its own process, in the run folder, where d_cosim finds the
+    register."""
+    done = subprocess.run([sys.executable, "-m", "filtertools.trim_bench", "--part", json.dumps(job)],
+                          cwd=folder, stdout=subprocess.PIPE, text=True, check=False,
+                          env={**os.environ, "PYTHONPATH": str(ROOT)})
+    lines = [line for line in done.stdout.splitlines() if line.startswith("part: ")]
+    if done.returncode != 0 or len(lines) != 1:
+        raise SpiceError(f"the {job['part']} part ended with status {done.returncode} and "
+                         f"{len(lines)} result lines")
+    return json.loads(lines[0][len("part: "):])
+
+
+def compile_register(folder):
+    rtl = ROOT / "rtl" / "trim_reg.sv"
+    try:
+        subprocess.run(["iverilog", "-g2012", "-o", str(Path(folder) / VVP), str(rtl)], check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SpiceError(f"cannot build the trim register with iverilog: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--span", action="store_true", help="measure the trim span at the corner instead of trimming")
+    parser.add_argument("--register", action="store_true",
+                        help="drive the DAC through the trim register in Icarus, one ngspice process a part "
+                             "(about 3.5 times the run time; see the design-failure note on the register under "
+                             "d_cosim)")
+    parser.add_argument("--part", help=argparse.SUPPRESS)
+    arguments = parser.parse_args(argv)
+    # make trim-register sets TRIM_REGISTER=1, since signoff runs the bench's command line as configured
+    arguments.register = arguments.register or os.environ.get("TRIM_REGISTER") == "1"
+    if arguments.part:
+        try:
+            print("part: " + json.dumps(part(json.loads(arguments.part))))
+        except SpiceError as error:
+            sys.exit(f"trim: {error}")
+        return
+
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        sys.exit(f"trim: {missing} is not set; run this bench through signoff")
+
+    try:
+        # quiescent starts from the deck with ideal code sources, in this process; without --register the
+        # whole sample runs there too
+        ideal = Filter(write_deck(folder, header, netlist, IDEAL), register=False)
+        if arguments.register:
+            compile_register(folder)
+            deck = str(write_deck(folder, header, netlist, REGISTER))
+
+            def run(job):
+                return run_part(folder, {**job, "deck": deck})
+        else:
+            def run(job):
+                return part(job, ideal)
+
+        if arguments.span:
+            found = run({"part": "span", "temperature": temperature, "supply": supply,
+                         "references": ideal.quiescent(temperature, supply)})
+            print(f"span_positive_mv = {found['up'] * 1e3:.4f}")
+            print(f"span_negative_mv = {found['down'] * 1e3:.4f}")
+            return
+
+        search = run({"part": "search", "references": ideal.quiescent(TRIM_TEMPERATURE, TRIM_SUPPLY)})
+        code = search["code"]
+        held = [(TRIM_TEMPERATURE, TRIM_SUPPLY, code, search["held"])]
+        for end in END_TEMPERATURES:
+            found = run({"part": "end", "temperature": end, "code": code,
+                         "references": ideal.quiescent(end, LOW_SUPPLY)})
+            held.append((end, LOW_SUPPLY, found["codes"][0], found["low"]))
+            held.append((end, HIGH_SUPPLY, found["codes"][1], found["high"]))
     except SpiceError as error:
         sys.exit(f"trim: {error}")
 
-    print(f"offset_untrimmed_mv = {untrimmed * 1e3:.4f}")
-    ends = [(TRIM_TEMPERATURE, TRIM_SUPPLY)] + [
-        (end, supply) for end in END_TEMPERATURES for supply in (LOW_SUPPLY, HIGH_SUPPLY)]
-    for (end_temperature, end_supply), held_code, offset in zip(ends, codes, held):
-        progress(f"held code {held_code:+d} at {end_temperature:g} C and {end_supply:g} V: {offset * 1e3:+.3f} mV")
+    print(f"offset_untrimmed_mv = {search['untrimmed'] * 1e3:.4f}")
+    for end_temperature, end_supply, held_code, offset in held:
+        progress(f"code {held_code:+d} held at {end_temperature:g} C and {end_supply:g} V: {offset * 1e3:+.3f} mV")
         print(f"held_code = {held_code}")
         print(f"offset_trimmed_mv = {offset * 1e3:.4f}")
     print(f"code = {code}")
+    up, down = search["up"], search["down"]
     print(f"span_positive_mv = {up * 1e3:.4f}")
     print(f"span_negative_mv = {down * 1e3:.4f}")
 
-    # mean step over the whole span, read after the longer span settling
+    # mean step over the whole span
     print(f"step_mv = {(up - down) / (2 * SPAN_CODE) * 1e3:.4f}")
 
 

@@ -15,3 +15,38 @@ would also have to repeat the same mismatch draw in each. The trim bench therefo
 and the item stands in signoff/pending with a reason that starts with 'tool:'. The register's reload after a warm
 reset is checked in the logic bench, and the startup bench, one run with no reset, drives the trim DAC through
 the register.
+
+## One ngspice process a part, and what it costs
+
+A later run split the trim sample as above (`filtertools/trim_bench.py --register`, or `TRIM_REGISTER=1`, and
+`make trim-register`; working tree after commit 5191ba8). Each part of the sample, the search, hold and span at
+27 C and each end of temperature, loads the one deck with the register (benches/trim_register_tester.sp) in a
+Python process of its own, so d_cosim starts Icarus once in each. A short run in shared ngspice showed first
+that a reset before the first analysis and mid-run `alter`s of the register's input sources between stops
+leave d_cosim working (a counter through d_cosim counted the clk edges after a reset release written by
+`alter`). The tester writes each code on sclk and sdi, sign bit first, and raises sle; at each end storage
+offers the chosen code with nv_valid high and the register loads it after its reset, and the bench reads
+back the code on the DAC's pins after every write and at every reading. The quiescent starts still come from an
+operating point of the deck with ideal code sources, because an operating point followed by a reset would
+leave d_cosim unable to run.
+
+It works, and it is slow. trim_span at tt through the register took 563 s, against 160 s with ideal code
+sources (`signoff sim`, one run each on an otherwise lightly loaded machine), and read +30.970 and -30.975 mV
+against +31.048 and -31.013 mV; its code-0 reading was -0.445 mV against -0.319 mV with the same circuit
+state, a difference of the time steps alone.
+
+The cause is ngspice's time step, not Icarus. 2 us of the trim deck at tt, run in batch:
+
+| Deck | Time points | Newton iterations | Seconds |
+|---|---|---|---|
+| ideal code sources | 2,498 | 11,896 | 31.3 |
+| register, its clk from the filter's clock | 8,481 | 30,926 | 74.0 |
+| register with its clk input held low | 8,481 | 30,889 | 69.2 |
+| ideal code sources and one adc_bridge on a grounded source, nothing else digital | 8,481 | 30,887 | 64.9 |
+
+With any XSPICE event-driven instance in the circuit, ngspice takes its time steps within the first 10 ns
+after each clock edge about six times shorter (median 0.045 ns against 0.27 ns over 0.5 to 1 us), in each of the
+three variants above. The trim samples are a third of the sign-off's run time already, so the trim and trim_span
+benches of the sign-off keep ideal code sources, and the item stays in signoff/pending with a reason that
+starts with 'tool:'. `make trim-register` runs the span at tt and two trim samples through the register
+outside the sign-off.
