@@ -11,7 +11,7 @@ Vsp src_p vss {vdd/2}
 Vsn src_n vss {vdd/2}
 
 * From the quiescent filter the record starts at 12 us. In mismatch samples 1 and 2 at tt (scratch runs of the
-* working tree after commit 3d8e070, recorded from 0 to 30 us) a record from 12 us read 0.42 and 0.19 dB above
+* working tree after commit 820755d, recorded from 0 to 30 us) a record from 12 us read 0.42 and 0.19 dB above
 * one from 20 us, while records from 14, 16, 18 and 20 us themselves spread over 1.07 and 0.19 dB
 * (design-failure note on the cold-start ring).
 .control

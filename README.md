@@ -25,8 +25,8 @@ whose offset reaches the output.
 
 ## Results
 
-The figures below come from the CI run of a clean clone of commit fd54aa4 (`.ci/run` with an empty HOME on this
-session's machine, 2026-12-24). Both configurations ended with SIGNOFF PASS. Every row of the filter runs with
+The figures below come from the CI run of a clean clone of commit 228df71 (`.ci/run` with an empty HOME on this
+session's machine, 2026-12-25). Both configurations ended with SIGNOFF PASS. Every row of the filter runs with
 biquad_hq from its extracted layout (capacitance, parallel fingers merged) and the other blocks from their
 schematics with estimated wire loads. The rows of the block testbenches (trim DAC, OTA, switch) run on schematics
 alone, and the logic and flow rows on the trim register. The worst value over the four corners is given, and over
@@ -34,14 +34,14 @@ the 8 fixed-seed mismatch samples at tt where the row names samples.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Passband gain at 125, 250, 375, 500 kHz, typical (function_tt) | -0.5 to 0.5 dB | -0.175 dB | tt | filter, biquad_hq extracted | met |
-| Passband gain at 125, 250, 375, 500 kHz (passband_gain) | -0.5 to 0.5 dB | -0.245 dB | ss_hot | filter, biquad_hq extracted | met |
-| Gain at 1.0 and 1.25 MHz (stopband_gain) | at most -44 dB | -51.45 dB | ff_cold | filter, biquad_hq extracted | met, and the -50 dB stretch |
+| Passband gain at 125, 250, 375, 500 kHz, typical (function_tt) | -0.5 to 0.5 dB | -0.167 dB | tt | filter, biquad_hq extracted | met |
+| Passband gain at 125, 250, 375, 500 kHz (passband_gain) | -0.5 to 0.5 dB | -0.244 dB | ss_hot | filter, biquad_hq extracted | met |
+| Gain at 1.0 and 1.25 MHz (stopband_gain) | at most -44 dB | -51.40 dB | ff_cold | filter, biquad_hq extracted | met, and the -50 dB stretch |
 | Gain at 1.75 and 2.375 MHz (stopband_extra, own row) | at most -44 dB | -50.18 dB | ff_cold | filter, biquad_hq extracted | met |
 | THD, 100 kHz at 0.8 Vpp differential (thd) | at most -60 dBc | -75.2 dBc | ss_cold | filter, biquad_hq extracted | met, and the -70 dBc stretch |
 | Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | 1.41 mV | tt sample 1 | filter, biquad_hq extracted | met |
 | Offset before trim (offset_untrimmed) | reported, -25 to 25 mV | -10.7 mV | tt sample 1 | filter, biquad_hq extracted | reported |
-| Rejection of 100 kHz supply ripple (psrr) | at least 40 dB | 47.0 dB | tt sample 1 | filter, biquad_hq extracted | met |
+| Rejection of 100 kHz supply ripple (psrr) | at least 40 dB | 47.4 dB | tt sample 1 | filter, biquad_hq extracted | met |
 | Power at typical (power_tt) | at most 5 mW | 2.71 mW | tt | filter, biquad_hq extracted | met |
 | Differential phase margin, every OTA, both switch states (dm_phase_margin) | at least 60 deg | 65.4 deg | ss_cold | filter, biquad_hq extracted | met |
 | Common-mode phase margin, every OTA (cm_phase_margin) | at least 45 deg | 81.7 deg | ss_hot | filter, biquad_hq extracted | met |
@@ -50,14 +50,14 @@ the 8 fixed-seed mismatch samples at tt where the row names samples.
 | Model minus transistors at 500 kHz (model_agreement) | -0.2 to 0.2 dB | +0.072 dB | ss_cold | model against the filter, biquad_hq extracted | met |
 | Trim register bench around the model (logic_bench, logic_reset) | no failure, no unknown bit | 0 and 0 | Icarus | register and model | met |
 | Trim register through the stock flow (flow_violations, flow_setup_slack, flow_hold_slack) | no violation, no negative slack | 0, +78.39 ns, +0.195 ns | slow and fast, 5% derate | routed register | met |
-| Trim step from the search (trim_step, own row) | 1.75 to 2.3 mV | 1.970 to 2.133 mV | tt samples | filter, biquad_hq extracted | met |
-| Trim span at code +15 and -15, every sample (own rows) | at least 25 mV each way | 29.1 and -30.0 mV | tt sample 1 | filter, biquad_hq extracted | met |
-| Trim span at code +15 and -15 (own rows) | at least 25 mV each way | 26.9 and -26.9 mV | ff_cold | filter, biquad_hq extracted | met |
+| Trim step from the search (trim_step, own row) | 1.75 to 2.3 mV | 1.975 to 2.139 mV | tt samples | filter, biquad_hq extracted | met |
+| Trim span at code +15 and -15, every sample (own rows) | at least 25 mV each way | 29.1 and -30.1 mV | tt sample 1 | filter, biquad_hq extracted | met |
+| Trim span at code +15 and -15 (own rows) | at least 25 mV each way | 26.9 and -27.0 mV | ff_cold | filter, biquad_hq extracted | met |
 | Smallest trim DAC step (trim_monotonic, own rows) | at least 0.5 LSB | 0.986 LSB, 0.960 LSB in the samples | ss_cold, tt sample 7 | trim DAC and bias | met |
 | OTA gain over 0.3 V a side (ota_gain, own row) | at least 59 dB | 59.78 dB | ss_hot | OTA and bias | met |
 | Output OTA settling 40 ns into phase 1 (ota_settling, own row) | at most 100 ppm | 38.0 ppm | ss_hot | biquad_lq and its load | met |
 | Switch settling to vcmo (tg_settling, own row) | at most 1000 ppm | 134 ppm | ss_cold | one K5 branch | met |
-| biquad_hq alone against its charge model (hq_gain) | -0.2 to 0.2 dB | +0.092 dB | ff_cold | biquad_hq extracted (Magic's netlist) | met |
+| biquad_hq alone against its charge model (hq_gain) | -0.2 to 0.2 dB | +0.090 dB | ff_cold | biquad_hq extracted (Magic's netlist) | met |
 | K6 to CA as extracted (k6_ratio, own row) | within 1% of 0.1998 | +0.37% | ff_cold | biquad_hq extracted (Magic's netlist) | met |
 
 biquad_hq is clean in DRC and matches its schematic in LVS in the same run, and the four planted faults were
@@ -119,13 +119,19 @@ The tester shorts the input, measures the differential output offset at 27 C and
 successive approximation. It decides the sign at magnitude zero (a positive offset takes trim4 = 1), tries the
 magnitude bits from 8 down to 1, keeping each one unless the offset changes sign, and finally keeps the better
 of magnitudes M and M + 1. The code is then held. `filtertools/trim_search.py` is that procedure, and the trim
-bench runs it on the transistor-level filter.
+bench runs it on the transistor-level filter, with ideal code sources on the DAC's pins in the sign-off.
+`make trim-register` runs the same bench with the trim register in Icarus driving the DAC, the tester writing
+each code through sclk, sdi and sle and the register reloading the code from nv_code after each reset; it takes
+about 3.5 times as long, so it runs outside the sign-off (design-failure note on the trim register under
+d_cosim).
 
 ## Verification
 
 Every bench is a plain ngspice deck under benches/, or a Python command, and `signoff` runs it at the corners of
 the specification. The post scripts in filtertools/ sample the output once a clock period at the falling edge of
-clk and measure gain and harmonics by coherent DFT.
+clk and measure gain and harmonics by coherent DFT, or, where the record starts while biquad_hq's ring from the
+tones' onset is still there (passband, stopband, hq_response), by a least-squares fit of the tones together with
+that decaying mode (filtertools/modefit.py; design-failure note on the fitted ring).
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -140,44 +146,49 @@ CI, and writes doc/crossings.md.
 
 ### Run time
 
-Each run is one ngspice process on one thread. `.ci/run` runs the two configurations side by side, and each
-`signoff run` keeps about eight runs going at once. The figures below come from the clean-clone CI run of
-commit fd54aa4 on this session's machine (8 cores), timed per run from its deck or command line to its log's
-last write (`python3 scripts/bench_times.py`). They are wall times of runs that shared the machine: eight ngspice
-runs at once took 1.9 times as long each as one run alone (six copies of one biquad_hq run beside two others,
-195 s against 105 s), so the sum reads about twice the CPU time that the same runs take one at a time.
+Each run is one ngspice process on one thread. `.ci/run` signs off the two configurations one after the other,
+and each `signoff run` keeps about eight runs going at once on this machine's 8 cores. The figures below come
+from the clean-clone CI run of commit 228df71 on this session's machine, timed per run from its deck or command
+line to its log's last write (`python3 scripts/bench_times.py`). They are wall times of runs that shared the
+machine: in a separate check, eight copies of one 3 us filter deck at once took 1.25 times as long each as one
+alone (80 s against 64 s), so the sum reads about a quarter above the CPU time of the same runs one at a time.
 
 | Bench | Simulated | Runs | s at tt | Longest s (where) | Minutes |
 |---|---|---|---|---|---|
-| passband | 30 us | 4 corners | 1276 | 2126 (ff_cold) | 102.5 |
-| stopband | 20 us | 4 corners | 859 | 1416 (ff_cold) | 68.5 |
-| thd | 35 us | 4 corners | 1244 | 1948 (ff_cold) | 96.4 |
-| psrr | 30 us | 8 samples | 705 | 740 | 94.3 |
-| power | 5 us | tt | 173 | 173 | 2.9 |
-| startup, register in Icarus | 8 us | 4 corners | 490 | 529 | 33.3 |
-| stability | AC, both switch states | 4 corners | 65 | 380 (ss_cold) | 16.3 |
-| trim | about 62 us | 8 samples | 1490 | 1490 (sample 1) | 170.5 |
-| trim_span | 20 us | 4 corners | 376 | 636 (ff_cold) | 28.9 |
-| model, block runs and an 8 us record | 8 us | 4 corners | 209 | 341 (ff_cold) | 16.9 |
-| logic, flow | Icarus, OpenROAD | 1 each | 6, 172 | 172 | 3.0 |
-| trim_dac, ota, ota_settling, tg | DC, AC and short transients | 18 | | 502 (ota_settling) | 11.8 |
-| hq_response (biquad_hq.toml) | biquad_hq alone, 30 us | 4 corners | 1153 | 1893 (ff_cold) | 88.7 |
-| planted faults (startup, ota, logic) | | 9 | | 396 (startup at ff_cold) | 25.9 |
-| sum | | | | | about 760 |
+| passband | 14 us, record from 6 us with the ring fitted out | 4 corners | 304 | 617 (ff_cold) | 27.0 |
+| stopband | 13 us, record from 5 us with the ring fitted out | 4 corners | 276 | 440 (ff_cold) | 21.9 |
+| thd | 35 us | 4 corners | 825 | 1538 (ff_cold) | 68.7 |
+| psrr | 22 us | 8 samples | 398 | 406 (sample 5) | 51.8 |
+| power | 5 us | tt | 132 | 132 | 2.2 |
+| startup, register in Icarus | 8 us | 4 corners | 419 | 497 (ff_cold) | 29.6 |
+| stability | AC, both switch states | 4 corners | 74 | 338 (ss_hot) | 15.5 |
+| trim | about 50 us | 8 samples | 938 | 984 (sample 7) | 123.8 |
+| trim_span | 13 us | 4 corners | 206 | 428 (ff_cold) | 18.1 |
+| model, block runs and an 8 us record | 8 us | 4 corners | 210 | 303 (ff_cold) | 15.3 |
+| logic, flow | Icarus, OpenROAD | 1 each | 3, 144 | 144 | 2.5 |
+| trim_dac, ota, ota_settling, tg | DC, AC and short transients | 18 | | 486 (ota_settling) | 10.4 |
+| hq_response (biquad_hq.toml) | biquad_hq alone, 13 us, record from 5 us with the ring fitted out | 4 corners | 178 | 342 (ff_cold) | 14.8 |
+| planted faults (startup, ota, logic) | | 9 | | 387 (startup at ff_cold) | 24.1 |
+| sum | | | | | 425.6 |
 
-The CI run took 100 minutes of wall time (22:21 to 00:01). The serial part before the sign-off (tool checks,
-Python packages, unit tests, layout and extraction) took about 1 minute (22:21:10 to 22:22:17). The sum is far over the 180 CPU minutes
-and the 30 minutes of wall time that the plan allows, and the item stands in signoff/pending as cpu-budget.
+The CI run took 73 minutes of wall time (03:32 to 04:45): the serial part before the sign-off (tool checks,
+Python packages, unit tests, layout and extraction) about 1.5 minutes, signoff/filter.toml 66 minutes and
+signoff/biquad_hq.toml 6 minutes. The CI run of commit fd54aa4 before it took 100 minutes and its runs added up
+to about 760 minutes, read with both configurations side by side and up to twelve runs on the eight cores.
 
-Most of the time goes into settling before the records and into the clock edges, where ngspice takes about 90
-time points a clock period. The stopband, trim and model runs start from the quiescent filter
-(benches/quiescent.sp). The passband and hq_response tones sit at and near the high-Q pole and ring it
-themselves, and shorter thd and psrr records read 3 to 4 dB and 0.3 to 0.5 dB off, so those keep their lengths
-(design-failure note on the cold-start ring). Three attempts at the rest are recorded as design failures: a
-smooth tone envelope, looser simulator tolerances and a clock without breakpoints. The merged netlist of
-biquad_hq (see Layout) took the filter's runs from 236 extracted transistors to 90 in that block; against the CI
-run of commit bfd4184 the stopband runs at tt and ss_hot ended 1 minute earlier and the trim samples 1 to 3
-minutes earlier, while the passband and thd runs at ff_cold, stopped at 30 minutes there, now ran to their end.
+The sum is still far over the 180 CPU minutes and the 30 minutes of wall time that the plan allows, and the item
+stands in signoff/pending as cpu-budget. Most of the time goes into the clock edges, where ngspice takes about
+90 time points a clock period and some 4.8 Newton iterations a point, about 17 to 21 s of one core a simulated
+microsecond of the whole filter at tt run alone (the passband deck at tt took 245 s for 14.1 us), against the
+7.1 s that the plan assumed. Four attempts are recorded as design
+failures: a smooth tone envelope, looser simulator tolerances, a clock without breakpoints, and records that
+start before biquad_hq's ring has gone, with the ring fitted out (taken for passband, stopband, hq_response and
+the trim span; psrr from the quiescent filter with a shorter record). The stopband, psrr, passband, trim and
+model runs start from the quiescent filter (benches/quiescent.sp). The thd record keeps its 25 us of settling,
+because the fit cannot part biquad_hq's ring from the 5th and 6th harmonics, and the trim reads keep their
+settling times. The cut that would close the sum lies in the time step at the clock edges, not in the benches:
+the sign-off simulates about 1000 us of the whole filter and of biquad_hq alone (faults included), which at the
+planned 7.1 s a microsecond would take about 120 minutes, beside some 30 minutes of AC, block and flow runs.
 
 ## Layout
 

@@ -60,21 +60,21 @@ a later tester write wins. Reset alone gives code 0. doc/trim_register.md gives 
 
 ## Performance
 
-Every row below is from the CI run of a clean clone of commit fd54aa4 (`.ci/run`, 2026-12-24), which ended with
+Every row below is from the CI run of a clean clone of commit 228df71 (`.ci/run`, 2026-12-25), which ended with
 SIGNOFF PASS on both configurations. The worst value over the four corners is given, or over the 8 fixed-seed
 mismatch samples at tt where the row names samples. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C,
 resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
 
 | Parameter | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Passband gain at 125, 250, 375, 500 kHz, typical | -0.5 to 0.5 dB | -0.175 dB | tt | extracted |
-| Passband gain at 125, 250, 375, 500 kHz | -0.5 to 0.5 dB | -0.245 dB | ss_hot | extracted |
-| Gain at 1.0 and 1.25 MHz | at most -44 dB | -51.45 dB | ff_cold | extracted |
+| Passband gain at 125, 250, 375, 500 kHz, typical | -0.5 to 0.5 dB | -0.167 dB | tt | extracted |
+| Passband gain at 125, 250, 375, 500 kHz | -0.5 to 0.5 dB | -0.244 dB | ss_hot | extracted |
+| Gain at 1.0 and 1.25 MHz | at most -44 dB | -51.40 dB | ff_cold | extracted |
 | Gain at 1.75 and 2.375 MHz | at most -44 dB | -50.18 dB | ff_cold | extracted |
 | THD, 100 kHz at 0.8 Vpp differential output | at most -60 dBc | -75.2 dBc | ss_cold | extracted |
 | Output offset after trim, -40 to 125 C, 1.62 to 1.98 V | -5 to 5 mV | +1.41 mV | tt sample 1 | extracted |
 | Output offset before trim | reported | -10.7 mV | tt sample 1 | extracted |
-| Rejection of 100 kHz supply ripple | at least 40 dB | 47.0 dB | tt sample 1 | extracted |
+| Rejection of 100 kHz supply ripple | at least 40 dB | 47.4 dB | tt sample 1 | extracted |
 | Power at typical | at most 5 mW | 2.71 mW | tt | extracted |
 | Start-up after a 1 us supply ramp | at most 5 us | 2.95 us | ss_cold | extracted, register in Icarus |
 | Differential phase margin of every OTA | at least 60 deg | 65.4 deg | ss_cold | extracted |
@@ -83,16 +83,16 @@ resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 
 | Trim register bench, failures and unknown bits after reset | 0 | 0 and 0 | | register and model in Icarus |
 | Trim register after the stock flow: violations, setup and hold slack | 0, at least 0 | 0, +78.39 ns, +0.195 ns | slow and fast libraries, 5% derate | routed register |
 
-The stretch rows are met as well: the gain at 1.0 and 1.25 MHz is below -50 dB at every corner (-51.45 dB at
+The stretch rows are met as well: the gain at 1.0 and 1.25 MHz is below -50 dB at every corner (-51.40 dB at
 ff_cold), and THD is below -70 dBc (-75.2 dBc at ss_cold).
 
 ## Trim span and step
 
 | Parameter | Worst | Where |
 |---|---|---|
-| Mean step of one code, from the search | 1.970 to 2.133 mV | tt samples |
-| Span at code +15 and -15, every sample | +29.1 and -30.0 mV | tt sample 1 |
-| Span at code +15 and -15 | +26.9 and -26.9 mV | ff_cold |
+| Mean step of one code, from the search | 1.975 to 2.139 mV | tt samples |
+| Span at code +15 and -15, every sample | +29.1 and -30.1 mV | tt sample 1 |
+| Span at code +15 and -15 | +26.9 and -27.0 mV | ff_cold |
 | Smallest step of the DAC's current between codes | 0.986 LSB (0.960 LSB in the samples) | ss_cold (tt sample 7) |
 
 The step moves with the poly resistor of the DAC's replica, so the span is smallest at ff_cold, where resistors
@@ -169,9 +169,12 @@ drawn.
 
 signoff/pending lists what stays open, and CI prints it:
 
-- The trim bench drives the DAC from ideal code sources, because d_cosim cannot restart Icarus after ngspice
-  resets the circuit at -40 and 125 C. The register's reload after reset is checked in Icarus alone.
+- The sign-off's trim bench drives the DAC from ideal code sources. d_cosim runs Icarus once an ngspice
+  process, and the trim bench can run each part of a sample in a process of its own with the register driving
+  the DAC (`make trim-register`), but any XSPICE instance makes ngspice take about three times the time points
+  at the clock edges, so that mode runs outside the sign-off; it was run for the span at tt only. The register's
+  reload after reset is checked in Icarus alone, and the start-up bench drives the DAC through the register.
 - Outside CI, the OTA's gain falls to 57.9 to 58.6 dB at two corner crossings (below its own 59 dB row), and
   the clock phases' edges reach 1.1 to 1.55 ns at three crossings against the plan's 1 ns (doc/crossings.md).
-- The sign-off's runs add up to about 760 minutes on the machine of the CI run, far over the 180 CPU minutes
-  planned for a two-core machine.
+- The sign-off's runs add up to about 426 minutes on the machine of the CI run (about 760 before the shorter
+  records), far over the 180 CPU minutes planned for a two-core machine.

@@ -57,4 +57,6 @@ Not taken, or taken in part:
   carrying that much of biquad_lq's ring). The span codes now settle 2.5 us each in place of 6 us, read by the
   fit, in the trim and trim_span benches.
 
-The sum of the run times after this attempt is in the README's run-time table.
+In the clean-clone CI run of commit 228df71, with the two configurations signed off one after the other, the
+runs added up to 425.6 minutes (73 minutes of wall time), against about 760 minutes in that of commit fd54aa4;
+the README's run-time table gives each bench. That is still far over 180 minutes.

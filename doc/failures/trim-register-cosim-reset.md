@@ -50,3 +50,12 @@ three variants above. The trim samples are a third of the sign-off's run time al
 benches of the sign-off keep ideal code sources, and the item stays in signoff/pending with a reason that
 starts with 'tool:'. `make trim-register` runs the span at tt and two trim samples through the register
 outside the sign-off.
+
+Two trim samples through the register (`TRIM_REGISTER=1 signoff sim signoff/filter.toml trim --samples 2`, on a
+clone of commit 228df71, at the lowest priority while the CI run of that commit held every core) were stopped
+by the bench's time limit during their search, so no trim figure comes from that mode yet. Their first readings
+differ from those with ideal code sources by more than the time steps explain at tt: the untrimmed offsets read
+-10.528 and +5.710 mV against -10.676 and +6.359 mV, and sample 2 read -9.812 mV at code -8 against -8.694 mV.
+Either the register's deck does not draw quite the same mismatch as the ideal sources' deck, or the time steps
+move the offset that much in a sample; this was not looked into further. Within one mode every part loads one
+deck, so the search and the ends of a sample share their draw either way.
