@@ -9,16 +9,22 @@ where w_k = 2 pi f_k / fs are the known tones (and their harmonics, where asked 
 poles, which decay (|z_m| < 1). The poles are not known beforehand, because the amplifiers' finite gain and the
 extracted capacitors move them a little.
 
-1. The polynomial A(z) = (1 - z^-1) prod_k (1 - 2 cos(w_k) z^-1 + z^-2) has its zeros on the tones and at DC,
-   so y filtered by A holds the modes alone, each still z_m^n.
-2. The matrix pencil method finds the poles of that residue: the Hankel matrix of the residue has rank equal
-   to the number of modes, and the eigenvalues of the shifted pencil of its leading singular vectors are the
-   poles.
+1. A least-squares fit of y to the offset and the tones alone leaves a residue that holds most of the modes;
+   the matrix pencil method (the eigenvalues of the shifted pencil of the leading singular vectors of the
+   residue's Hankel matrix) gives first guesses of their poles.
+2. Levenberg-Marquardt refines the log-radius and angle of each pole, from that guess and from a few fixed
+   ones, with the linear terms solved at every step (variable projection); the set that leaves the least
+   residual is kept.
 3. A joint least-squares fit of y to the offset, each tone's cosine and sine, and each pole's z_m^n gives the
    tones' phasors.
 
-Poles found outside the unit circle or too close to it to have decayed are left out: in a record that has
-already settled, the residue holds only numerical noise, whose pencil poles mean nothing.
+Poles found outside the unit circle, too close to it to decay within the record, or small enough to have
+decayed within a few samples are left out: in a record that has already settled, the residue holds only
+numerical noise, whose poles mean nothing.
+
+A tone near a pole (the 500 kHz passband tone beside biquad_hq's pole at about 520 kHz) is still parted from
+it, because the pole decays within the record; harmonics 100 kHz apart on either side of a pole, in a record of
+one period of the fundamental, are not (design-failure note on the fitted ring).
 """
 
 import numpy as np
@@ -31,16 +37,6 @@ SMALLEST_RADIUS = 0.2
 
 class FitError(ValueError):
     """A record that the fit cannot use."""
-
-
-def annihilator(omegas, dc=True):
-    """Coefficients of the polynomial in z^-1 with zeros on exp(+-j w) for each w, and at DC."""
-    polynomial = np.array([1.0])
-    if dc:
-        polynomial = np.convolve(polynomial, [1.0, -1.0])
-    for omega in omegas:
-        polynomial = np.convolve(polynomial, [1.0, -2.0 * np.cos(omega), 1.0])
-    return polynomial
 
 
 def pencil_poles(residue, count):

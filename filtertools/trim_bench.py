@@ -70,7 +70,8 @@ Vsn src_n vss {{vdd/2}}
 .save v(outp) v(outn) v(xdut.vcmo) v(xdut.vcmi) v(xdut.vbcm) {saved}
 .end
 """
-# the register's deck, and the deck with ideal code sources that gives the quiescent starts
+# the register's deck, and the deck with ideal code sources, which runs the whole sample without --register and
+# gives the quiescent starts in either mode
 REGISTER = ("trim_register.sp", "trim_register_tester.sp", "v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)")
 IDEAL = ("trim_quiescent.sp", "trim_zero.sp", "")
 VVP = "trim_reg.vvp"
