@@ -58,10 +58,15 @@ def tone_phasors(samples, fs, freqs):
 
 def gain_db(samples, fs, freqs, input_peak):
     """Gain in dB of each tone, from its output peak over its input peak."""
+    return phasor_gains_db(tone_phasors(samples, fs, freqs), freqs, input_peak)
+
+
+def phasor_gains_db(phasors, freqs, input_peak):
+    """Gain in dB of each tone from its output phasor, however measured, over its input peak."""
     peaks = np.broadcast_to(np.asarray(input_peak, dtype=float), (len(freqs),))
     if not np.all(peaks > 0):
         raise ToneError(f"input peak {input_peak} must be positive")
-    output = np.abs(tone_phasors(samples, fs, freqs))
+    output = np.abs(phasors)
     gains = []
     for frequency, out, peak in zip(freqs, output, peaks):
         if out == 0:

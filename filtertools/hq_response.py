@@ -148,11 +148,9 @@ def measured_gains(record):
     """Gain of each tone in dB, from the record sampled at the falling clk edges."""
     samples = sample_record(record, FIRST_SAMPLE, SAMPLES, CLOCK_HZ)
     phasors, offset, poles = modefit.fit(samples, CLOCK_HZ, TONES_HZ, MODES)
-    for pole in poles:
-        progress(f"fitted mode: pole radius {abs(pole):.5f} a clock period at "
-                 f"{abs(np.angle(pole)) * CLOCK_HZ / (2 * math.pi) / 1e3:.1f} kHz")
-    progress(f"fitted offset {offset * 1e3:+.4f} mV")
-    return [20 * math.log10(abs(phasor) / TONE_PEAK) for phasor in phasors]
+    for line in modefit.describe(offset, poles, CLOCK_HZ):
+        progress(line)
+    return dft.phasor_gains_db(phasors, TONES_HZ, TONE_PEAK)
 
 
 def model_gains(values=None):

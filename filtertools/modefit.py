@@ -161,6 +161,13 @@ def _best_poles(samples, omegas, modes, dc):
     return best
 
 
+def describe(offset, poles, fs):
+    """Lines that report a fit: each pole's radius and frequency, then the offset."""
+    lines = [f"fitted mode: pole radius {abs(pole):.5f} a clock period at "
+             f"{abs(np.angle(pole)) * fs / (2 * np.pi) / 1e3:.1f} kHz" for pole in poles]
+    return lines + [f"fitted offset {offset * 1e3:+.4f} mV"]
+
+
 def fit(samples, fs, frequencies, modes=1, dc=True):
     """Steady-state phasors of the tones, the offset and the poles used.
 

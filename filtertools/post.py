@@ -66,21 +66,13 @@ def tone_phasors(options, samples, frequencies):
     if options.modes is None:
         return dft.tone_phasors(samples, options.fs, frequencies)
     phasors, offset, poles = modefit.fit(samples, options.fs, frequencies, options.modes)
-    for pole in poles:
-        progress(f"fitted mode: pole radius {abs(pole):.5f} a clock period at "
-                 f"{abs(math.atan2(pole.imag, pole.real)) * options.fs / (2 * math.pi) / 1e3:.1f} kHz")
-    progress(f"fitted offset {offset * 1e3:+.4f} mV")
+    for line in modefit.describe(offset, poles, options.fs):
+        progress(line)
     return phasors
 
 
 def gains_db(options, samples, frequencies, input_peak):
-    output = np.abs(tone_phasors(options, samples, frequencies))
-    gains = []
-    for frequency, peak in zip(frequencies, output):
-        if peak == 0:
-            raise dft.ToneError(f"no output at the tone at {frequency:g} Hz")
-        gains.append(20 * math.log10(peak / input_peak))
-    return gains
+    return dft.phasor_gains_db(tone_phasors(options, samples, frequencies), frequencies, input_peak)
 
 
 def report_gains(name, frequencies, gains):

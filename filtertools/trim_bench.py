@@ -109,10 +109,8 @@ class Filter:
         for param, value in zip(("ic_vcmo", "ic_vcmi", "ic_vbcm"), references):
             self.spice.command(f"alterparam {param} = {value:.6f}")
         if stored is not None and self.register:
-            sign, magnitude = trim_bits(stored)
-            bits = [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
             self.spice.command("alterparam nv_valid = 1")
-            for name, bit in zip(("nv4", "nv3", "nv2", "nv1", "nv0"), bits):
+            for name, bit in zip(("nv4", "nv3", "nv2", "nv1", "nv0"), code_bits(stored)):
                 self.spice.command(f"alterparam {name} = {bit}")
         self.spice.command("reset")
         self.spice.command(f"option temp = {temperature}")
@@ -134,9 +132,7 @@ class Filter:
 
     def set_sources(self, code):
         """Ideal code sources at the supply, where no register drives the DAC."""
-        sign, magnitude = trim_bits(code)
-        bits = [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
-        for name, bit in zip(("vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"), bits):
+        for name, bit in zip(("vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"), code_bits(code)):
             self.spice.command(f"alter {name} dc = {bit * self.supply}")
         self.code = code
 
@@ -160,8 +156,7 @@ class Filter:
         if not self.register:
             self.set_sources(code)
             return
-        sign, magnitude = trim_bits(code)
-        for bit in [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]:
+        for bit in code_bits(code):
             self.spice.command(f"alter vsdi dc = {bit * self.supply}")
             self.advance(SCLK_HALF)
             self.spice.command(f"alter vsclk dc = {self.supply}")
@@ -186,11 +181,7 @@ class Filter:
         self.write(code)
         start = self.stop_at
         self.advance(settle)
-        time = self.spice.vector("time")
-        output = self.spice.vector("v(outp)") - self.spice.vector("v(outn)")
-        if time[-1] < self.stop_at - CLOCK_PERIOD:
-            raise SpiceError(f"the run stopped at {time[-1]:.4g} s, before {self.stop_at:.4g} s")
-        offset = fitted_offset(time, output, start + SPAN_SKIP)
+        offset = fitted_offset(*self.record(), start + SPAN_SKIP)
         progress(f"code {code:+d}: {offset * 1e3:+.3f} mV (fitted)")
         return offset
 
@@ -212,12 +203,22 @@ class Filter:
         self.advance(settle)
         return self.offset(periods)
 
-    def offset(self, periods=WINDOW_PERIODS):
+    def record(self):
+        """Time and differential output of the run so far, which must have reached its stop."""
         time = self.spice.vector("time")
         output = self.spice.vector("v(outp)") - self.spice.vector("v(outn)")
         if time[-1] < self.stop_at - CLOCK_PERIOD:
             raise SpiceError(f"the run stopped at {time[-1]:.4g} s, before {self.stop_at:.4g} s")
-        return window_mean(time, output, periods)
+        return time, output
+
+    def offset(self, periods=WINDOW_PERIODS):
+        return window_mean(*self.record(), periods)
+
+
+def code_bits(code):
+    """The five trim bits of a signed code, sign bit first, as trim4 to trim0 carry them."""
+    sign, magnitude = trim_bits(code)
+    return [sign] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
 def window_mean(time, output, periods=WINDOW_PERIODS):
