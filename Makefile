@@ -12,27 +12,27 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-response: setup
+response: setup extract
 	signoff sim $(CONFIG) passband --corner tt
 	signoff sim $(CONFIG) stopband --corner tt
 
 capacitors:
 	$(PYTHON) -m filtertools.capacitors --write
 
-signoff: setup
+signoff: setup extract
 	signoff run $(CONFIG)
 
 lock:
 	signoff lock
 
 # one bench at one corner: make bench BENCH=thd CORNER=ss_hot
-bench: setup
+bench: setup extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 # every block testbench at one corner: make blocks CORNER=ss_hot
 # ota_offset, ota_noise and antialias_noise are no benches of the configuration; make ota-offset and make noise run them
 BLOCKS := $(filter-out ota_offset ota_noise antialias_noise,$(basename $(notdir $(wildcard benches/blocks/*.sp))))
-blocks: setup
+blocks: setup extract
 	@failed=""; for block in $(BLOCKS); do \
 		echo "== $$block at $(or $(CORNER),tt)"; \
 		signoff sim $(CONFIG) $$block --corner $(or $(CORNER),tt) || failed="$$failed $$block"; \

@@ -82,7 +82,7 @@ def write_report(rows, build, run, path):
         "",
         "The filter runs from its quiescent state with its input at mid-supply, and the output common mode",
         "(outp + outn) / 2 and vcmo are averaged at the falling clk edges from 4.05 to 4.95 us, on the netlists of",
-        f"the model bench in {run} (`{build}`), biquad_hq extracted.",
+        f"the model bench in {run} (configuration signoff/{Path(build).name}.toml), biquad_hq extracted.",
         "",
         "| Corner | vdd/2 | vcmo | vcmo - vdd/2 | Output common mode | Output - vcmo |",
         "|---|---|---|---|---|---|",

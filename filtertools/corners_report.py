@@ -117,7 +117,7 @@ def write_report(rows, build, run, path):
         "# The filter at every corner",
         "",
         "The model figures below come from the real-number model run with the parameters that the model bench",
-        f"measured at each corner in {run} (`{build}`), with biquad_hq's extracted ratios and the",
+        f"measured at each corner in {run} (configuration signoff/{Path(build).name}.toml), with biquad_hq's extracted ratios and the",
         "designed capacitors of the other sections, the OTA's cubic term left out. The transistor figures are the",
         "stopband bench's tones of the same run. The model's response is read on a 25 kHz grid by coherent DFT, so",
         "its worst stopband gain over 1 to 5 MHz lies on the stopband's own peaks, which the bench's tones miss.",

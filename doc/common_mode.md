@@ -3,7 +3,7 @@
 
 The filter runs from its quiescent state with its input at mid-supply, and the output common mode
 (outp + outn) / 2 and vcmo are averaged at the falling clk edges from 4.05 to 4.95 us, on the netlists of
-the model bench in the CI run of commit fd54aa4 (`/tmp/ci/main/build/signoff/filter`), biquad_hq extracted.
+the model bench in the CI run of commit fd54aa4 (configuration signoff/filter.toml), biquad_hq extracted.
 
 | Corner | vdd/2 | vcmo | vcmo - vdd/2 | Output common mode | Output - vcmo |
 |---|---|---|---|---|---|

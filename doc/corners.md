@@ -2,7 +2,7 @@
 # The filter at every corner
 
 The model figures below come from the real-number model run with the parameters that the model bench
-measured at each corner in the CI run of commit fd54aa4 (`/tmp/ci/main/build/signoff/filter`), with biquad_hq's extracted ratios and the
+measured at each corner in the CI run of commit fd54aa4 (configuration signoff/filter.toml), with biquad_hq's extracted ratios and the
 designed capacitors of the other sections, the OTA's cubic term left out. The transistor figures are the
 stopband bench's tones of the same run. The model's response is read on a 25 kHz grid by coherent DFT, so
 its worst stopband gain over 1 to 5 MHz lies on the stopband's own peaks, which the bench's tones miss.
