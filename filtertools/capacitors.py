@@ -368,6 +368,19 @@ EXTRACTED_NETS = {
 }
 
 
+# nets that carry the supply ripple, or against which a node's common mode moves with it (vss)
+RIPPLE_NETS = ("vdd", "vss", "vbp", "vbpc", "vbt", "vbn", "vbnc", "vbcm", "p1", "p1b", "p1e", "p2", "p2b", "p2e",
+               "vcmo", "vcmi")
+
+# P and N nets whose charge reaches an integrator: virtual grounds (the OTA inputs), summing nodes, OTA inner nodes
+SENSITIVE_PAIRS = (
+    ("vg1_p", "vg1_n"), ("vg2_p", "vg2_n"), ("xcore_sum1_p", "xcore_sum1_n"), ("xcore_sum2_p", "xcore_sum2_n"),
+    ("fold1_p", "fold1_n"), ("fold2_p", "fold2_n"), ("xota1_srcp", "xota1_srcn"), ("xota2_srcp", "xota2_srcn"),
+    ("xcmfb1_rtp", "xcmfb1_rtn"), ("xcmfb1_rbp", "xcmfb1_rbn"), ("xcmfb2_rtp", "xcmfb2_rtn"),
+    ("xcmfb2_rbp", "xcmfb2_rbn"),
+)
+
+
 def mim_ff(width, length, corner="nominal"):
     """The kit's MIM value in fF, with the area and edge term of a cap corner."""
     edge, area = MIM_EDGE_UM[corner], MIM_AREA_FF[corner]
@@ -464,6 +477,23 @@ def mirrored(net):
     if net.endswith("_n"):
         return net[:-2] + "_p"
     return {"outp": "outn", "outn": "outp", "inp": "inn", "inn": "inp"}.get(net, net)
+
+
+def ripple_imbalances(path):
+    """C(ripple net, P net) - C(ripple net, N net) in aF for every ripple net and sensitive pair, largest first."""
+    devices, couplings = read_extracted(path)
+    nets = {net for pair in couplings for net in pair} | {net for device in devices for net in device[:2]}
+    wanted = list(RIPPLE_NETS) + [net for pair in SENSITIVE_PAIRS for net in pair]
+    missing = [name for name in wanted if not any(_is_net(net, name) for net in nets)]
+    if missing:
+        raise ValueError(f"{path}: no net {', '.join(missing)}")
+    rows = []
+    for ripple in RIPPLE_NETS:
+        for positive, negative in SENSITIVE_PAIRS:
+            difference = (between(devices, couplings, ripple, positive, "nominal")
+                          - between(devices, couplings, ripple, negative, "nominal"))
+            rows.append((ripple, positive, negative, difference * 1000))
+    return sorted(rows, key=lambda row: -abs(row[3]))
 
 
 def extracted_ratios(path, cap="typ"):

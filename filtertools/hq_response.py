@@ -174,6 +174,14 @@ def k6_errors(netlist, cap):
     return errors
 
 
+def ripple_imbalance(netlist):
+    """Worst |C(ripple, P) - C(ripple, N)| in aF, with the three largest logged."""
+    rows = capacitors.ripple_imbalances(netlist)
+    for ripple, positive, negative, difference in rows[:3]:
+        progress(f"{ripple} to {positive} less to {negative}: {difference:+.1f} aF")
+    return abs(rows[0][3])
+
+
 def figure(value):
     return f"{round(value, 4) + 0.0:.4f}"
 
@@ -193,6 +201,7 @@ def main(argv=None):
     # read the capacitors first, so that a bad netlist fails before the run
     try:
         k6 = k6_errors(netlist, cap)
+        imbalance = ripple_imbalance(netlist)
         reference = model_gains()
     except (OSError, ValueError) as problem:
         sys.exit(f"hq_response: cannot read the capacitors: {problem}")
@@ -211,6 +220,7 @@ def main(argv=None):
         print(f"gain_error_db = {figure(got - want)}")
     for error in k6:
         print(f"k6_ratio_error_pct = {figure(error)}")
+    print(f"ripple_imbalance_af = {imbalance:.1f}")
 
 
 if __name__ == "__main__":

@@ -7,11 +7,13 @@ snap internal
 
 # net partners: the P half is drawn at x < 0 and mirrored to x > 0 with each net swapped for its partner
 set partner {}
+set left_nets {}
 foreach {p n} {vg1_p vg1_n vg2_p vg2_n o1_p o1_n outp outn inn inp k1_p k1_n k4_p k4_n k5_p k5_n
     sum1_p sum1_n sum2_p sum2_n fold1_p fold1_n fold2_p fold2_n src1_p src1_n src2_p src2_n
     rt1_p rt1_n rb1_p rb1_n rt2_p rt2_n rb2_p rb2_n} {
     dict set partner $p $n
     dict set partner $n $p
+    lappend left_nets $p
 }
 proc other {net} {
     if {[dict exists $::partner $net]} {return [dict get $::partner $net]}
@@ -157,7 +159,7 @@ proc item_width {spec} {
 
 # row of items from the axis outward; a pair {left right} gives both halves explicitly
 proc row {kind y items} {
-    set cursor 0.6
+    set cursor [expr {$kind eq "cap" ? 1.5 : 0.6}]
     set top $y
     foreach spec $items {
         if {[llength [lindex $spec 0]] > 1} {
@@ -190,14 +192,19 @@ proc row {kind y items} {
     return $top
 }
 
-# OTA PMOS rows: the input pair ABBA with dummies at the centre of the first, the tail halves
-# outward; the second holds the cascodes and sources; each takes two of the CMFB's PMOS switches
+# OTA PMOS rows: the input pair ABBA at the centre of the first, each segment between two dummies, the
+# tail halves outward; the second holds the cascodes and sources; each takes two of the CMFB's PMOS switches
+# A dummy on each side of every pair segment gives both inputs the same neighbours; with one dummy at the
+# outer end, only the outer segment's gate and drain stacks faced its vdd diffusion.
 proc ota_pair {i vp vn} {
     set pair {pfet_01v8_lvt pair 10 0.6 7}
+    set dummy {pfet_01v8_lvt dummy 10 0.6 2 vdd vdd vdd}
     list \
+        $dummy \
         [list [list {*}$pair $vn tail$i fold${i}_n] [list {*}$pair $vn tail$i fold${i}_n]] \
+        $dummy \
         [list [list {*}$pair $vp tail$i fold${i}_p] [list {*}$pair $vp tail$i fold${i}_p]] \
-        {pfet_01v8_lvt dummy 10 0.6 2 vdd vdd vdd} \
+        $dummy \
         [list pfet_01v8_lvt tail 16 2 4 vbt vdd tail$i] \
         [list pfet_01v8_lvt cmfb 0.42 0.35 1 p1b vcmo rt${i}_p] \
         [list pfet_01v8_lvt cmfb 0.42 0.35 1 p1b vbcm rb${i}_p]
@@ -261,26 +268,31 @@ set rows [list \
     cap $array1_edge cap $ring1 cap $array1_bottom cap $array1_top cap $ring1 \
     cap [cmfb_caps 1 o1_p] n [ota_nmos 1 o1_p] p [ota_pair 1 vg1_p vg1_n] p [ota_load 1 o1_p]]
 
-# track order in a channel, counted from the row: clocks first, so that their risers cross nothing,
-# and the virtual grounds and summing nodes last but for the second outputs, between two vss shields
+# track order in a channel, counted from the row: clocks first, so that their risers cross nothing, then
+# the other nets that have no partner, and above them every P and N net, with the virtual grounds and
+# summing nodes last but for the second outputs, between two vss shields
 # The summing nodes sit inside the shields because a bottom-plate track beside its own top plate's
 # track adds to that capacitor; in the order vg1, sum1, sum2, vg2 each neighbour pair only couples a
 # virtual ground to vcmi.
+# A P net's track and its partner's lie at different heights, so a vss shield separates every
+# partnered net from the unpartnered ones below and from the next row above; otherwise the nearer
+# of the two sees more of the supply, the biases, the clocks and vcmo, and the ripple turns differential.
 proc rank {net} {
     switch -glob -- $net {
         p1 - p1b - p1e - p2 - p2b - p2e {return 0}
         vdd {return 1}
         vb* - vcm* {return 2}
         vss {return 4}
-        vg1* {return 5}
-        sum1* {return 6}
-        sum2* {return 7}
-        vg2* {return 8}
+        vg1* {return 6}
+        sum1* {return 7}
+        sum2* {return 8}
+        vg2* {return 9}
         outp - outn {return 10}
-        default {return 3}
     }
+    if {[dict exists $::partner $net]} {return 5}
+    return 3
 }
-proc shielded {net} {expr {[rank $net] >= 5 && [rank $net] <= 8}}
+proc shielded {net} {expr {[rank $net] >= 6 && [rank $net] <= 9}}
 proc by_rank {a b} {
     set order [expr {[rank $a] - [rank $b]}]
     if {$order != 0} {return $order}
@@ -289,6 +301,46 @@ proc by_rank {a b} {
 
 # the OTA outputs drive long tracks, so these get a free track or spine place on either side
 set outputs {o1_p o1_n outp outn}
+
+# vss shields in a channel: below the partnered nets, on both sides of the virtual grounds and summing
+# nodes, and on top
+proc shields {nets} {
+    if {[lsearch -exact -not $nets vss] < 0 || [rank [lindex $nets end]] < 5} {return $nets}
+    set nets [lsearch -all -inline -not $nets vss]
+    set planned {}
+    set group -1
+    foreach net $nets {
+        set rank [rank $net]
+        set now [expr {$rank < 5 ? 0 : ($rank == 5 ? 1 : ([shielded $net] ? 2 : 3))}]
+        if {$now != $group && $now > 0} {lappend planned vss}
+        lappend planned $net
+        set group $now
+    }
+    if {$group > 0} {lappend planned vss}
+    return $planned
+}
+
+# heights of each track in the left and the right half: a P net and its partner take two neighbouring
+# heights, the lower one in their own half and the upper one in the other, and swap at a crossing
+# The swap makes each half's own net see the same neighbours above and below it, whatever the order.
+proc twisted {nets heights} {
+    set levels {}
+    foreach net $nets height $heights {
+        if {[dict exists $levels $net]} {
+            lappend ::shield($::row) $height
+        } elseif {[dict exists $::partner $net] && [dict exists $levels [other $net]]} {
+            set lower [lindex [dict get $levels [other $net]] 0]
+            set upper $height
+            set own [expr {[lsearch -exact $::left_nets $net] >= 0}]
+            dict set levels $net [expr {$own ? [list $lower $upper] : [list $upper $lower]}]
+            dict set levels [other $net] [expr {$own ? [list $upper $lower] : [list $lower $upper]}]
+        } else {
+            dict set levels $net [list $height $height]
+        }
+    }
+    return $levels
+}
+proc level {r net x} {lindex [dict get $::tracks($r) $net] [expr {$x < 0 ? 0 : 1}]}
 
 # place the rows and plan their channels, from the bottom up; each channel holds one met3 track for
 # every net of the row below it, and every pin of that row rises on met4 to its net's track
@@ -299,28 +351,62 @@ foreach {kind items} $rows {
     set top [row $kind $y $items]
     set nets [lsort -unique [lmap p $pins($row) {lindex $p 0}]]
     set nets [lsort -command by_rank $nets]
-    set inside {}
-    foreach net $nets {if {[shielded $net]} {lappend inside $net}}
-    if {[llength $inside] > 0} {
-        set nets [lsearch -all -inline -not $nets vss]
-        set first [lsearch -exact $nets [lindex $inside 0]]
-        set nets [linsert $nets $first vss]
-        set last [lsearch -exact $nets [lindex $inside end]]
-        set nets [linsert $nets [expr {$last + 1}] vss]
-    }
+    set nets [shields $nets]
     set base [expr {$top + ($kind eq "cap" ? 1.6 : 1.0)}]
-    set tracks($row) {}
+    set heights {}
     foreach net $nets {
         set gap [expr {$net in $outputs ? 1.6 : 0.8}]
         set base [expr {$base + $gap - 0.8}]
-        lappend tracks($row) $net [g $base]
+        lappend heights [g $base]
         set base [expr {$base + $gap}]
     }
+    set shield($row) {}
+    set tracks($row) [twisted $nets $heights]
     set y [expr {$base + 0.4}]
     puts "row $row: $kind, [llength $items] items a half, [llength $nets] tracks, top at [g $top] um"
     incr row
 }
 set rows_total $row
+
+# the two halves of a twisted track: both nets take the same path, mirrored, one bridging the other on
+# met4 and the other passing under it on met2; the two swap layers at each crossing of the same pair,
+# so that neither net carries more of the lower layer
+proc swap {net left right y_left y_right x} {
+    set pair [lsort [list $net [other $net]]]
+    set rising [expr {$y_left < $y_right}]
+    set count [expr {[info exists ::crossings($pair)] ? $::crossings($pair) : 0}]
+    if {$rising} {incr ::crossings($pair)}
+    set layer [expr {($count % 2 == 0) == $rising ? 4 : 2}]
+    set metal m$layer
+    set lo [expr {min($layer, 3)}]
+    set hi [expr {max($layer, 3)}]
+    set middle [expr {($y_left + $y_right) / 2.0}]
+    set x1 [expr {$x - 0.8}]
+    set x2 [expr {$x + 0.8}]
+    track $left $x1 $y_left
+    stack $x1 $y_left $lo $hi
+    rect $metal [expr {$x1 - 0.2}] [expr {min($y_left, $middle) - 0.2}] [expr {$x1 + 0.2}] [expr {max($y_left, $middle) + 0.2}]
+    rect $metal [expr {$x1 - 0.2}] [expr {$middle - 0.2}] [expr {$x2 + 0.2}] [expr {$middle + 0.2}]
+    rect $metal [expr {$x2 - 0.2}] [expr {min($y_right, $middle) - 0.2}] [expr {$x2 + 0.2}] [expr {max($y_right, $middle) + 0.2}]
+    stack $x2 $y_right $lo $hi
+    track $x2 $right $y_right
+}
+
+# crossing place of a channel's twisted tracks: the axis, which every riser must leave free
+proc crossing_x {r} {
+    set lowest 1e9
+    dict for {net levels} $::tracks($r) {
+        lassign $levels a b
+        if {$a != $b} {set lowest [expr {min($lowest, $a, $b)}]}
+    }
+    foreach p $::pins($r) {
+        lassign $p net px py
+        if {abs($px) < 1.65 && [level $r $net $px] > $lowest - 0.6} {
+            error "row $r: the riser of $net at $px um leaves no room for the crossing on the axis"
+        }
+    }
+    return 0
+}
 
 # met4 spines join the channels of a net: P nets in the left field, N nets in the right, shared nets
 # in both; inner to outer, with vss shielding the virtual grounds and summing nodes, and the clocks outermost
@@ -333,7 +419,7 @@ set field [expr {$edge + 2.0}]
 foreach net $spine_order {
     set used {}
     for {set r 0} {$r < $rows_total} {incr r} {
-        if {[lsearch -exact $tracks($r) $net] >= 0 || [lsearch -exact $tracks($r) [other $net]] >= 0} {
+        if {[dict exists $tracks($r) $net] || [dict exists $tracks($r) [other $net]]} {
             lappend used $r
         }
     }
@@ -351,8 +437,9 @@ foreach net $spine_order {
 # find the spine ends
 foreach net [array names spines] {set low($net) 1e9; set high($net) -1e9}
 for {set r 0} {$r < $rows_total} {incr r} {
-    foreach {net ty} $tracks($r) {
+    dict for {net levels} $tracks($r) {
         if {![info exists spines($net)]} continue
+        set ty [level $r $net [lindex $spines($net) 0]]
         set low($net) [expr {min($low($net), $ty)}]
         set high($net) [expr {max($high($net), $ty)}]
     }
@@ -360,7 +447,9 @@ for {set r 0} {$r < $rows_total} {incr r} {
 
 # draw the tracks, with a via to each spine they meet, and the risers
 for {set r 0} {$r < $rows_total} {incr r} {
-    foreach {net ty} $tracks($r) {
+    set crossing [crossing_x $r]
+    set reach {}
+    dict for {net levels} $tracks($r) {
         set xs [lmap p $pins($r) {if {[lindex $p 0] ne $net} continue; lindex $p 1}]
         if {[info exists spines($net)]} {lappend xs {*}$spines($net)}
 
@@ -368,21 +457,46 @@ for {set r 0} {$r < $rows_total} {incr r} {
         # so that each first virtual ground sees both second outputs alike
         if {$net in {outp outn}} {
             set vg [expr {$net eq "outp" ? "vg1_p" : "vg1_n"}]
+            set x [lindex $spines($vg) 0]
+            set ty [level $r $net $x]
             if {$ty > $low($vg) && $ty < $high($vg)} {
-                set x [lindex $spines($vg) 0]
                 lappend xs [expr {-$x - ($x > 0 ? 0.8 : -0.8)}]
             }
         }
-        set left [tcl::mathfunc::min {*}$xs]
-        track $left [tcl::mathfunc::max {*}$xs] $ty
-        if {[info exists spines($net)]} {
-            foreach x $spines($net) {stack $x $ty 3 4}
+        dict set reach $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+
+    # every track reaches as far as its partner's mirror image, so that the two halves of a net have
+    # the same length beside their neighbours; the input pair's outer segments otherwise lengthen one
+    dict for {net levels} $tracks($r) {
+        lassign [dict get $reach $net] left right
+        lassign [dict get $reach [other $net]] partner_left partner_right
+        set left [expr {min($left, -$partner_right)}]
+        set right [expr {max($right, -$partner_left)}]
+        lassign $levels y_left y_right
+        if {$y_left != $y_right && $left < 0 && $right > 0 && ($left > $crossing - 1.2 || $right < $crossing + 1.2)} {
+            error "row $r: $net does not reach across its crossing at $crossing"
         }
-        set track_end($net) [list $left $ty]
+        if {$y_left == $y_right || $left > 0 || $right < 0} {
+            set ty [expr {$left > 0 ? $y_right : $y_left}]
+            track $left $right $ty
+        } else {
+            swap $net $left $right $y_left $y_right $crossing
+        }
+        if {[info exists spines($net)]} {
+            foreach x $spines($net) {stack $x [level $r $net $x] 3 4}
+        }
+        set track_end($net) [list $left $y_left]
+    }
+    set xs [lmap p $pins($r) {lindex $p 1}]
+    lappend xs {*}$spines(vss)
+    foreach ty $shield($r) {
+        track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty
+        foreach x $spines(vss) {stack $x $ty 3 4}
     }
     foreach p $pins($r) {
         lassign $p net x py
-        set ty [lindex $tracks($r) [expr {[lsearch -exact $tracks($r) $net] + 1}]]
+        set ty [level $r $net $x]
         riser $x $py $ty
         stack $x $ty 3 4
     }

@@ -140,3 +140,66 @@ def test_bad_netlist_exits_before_simulating(tmp_path, monkeypatch):
         hq_response.main([])
     assert stop.value.code not in (0, None)
     assert not (tmp_path / "hq_response.sp").exists()
+
+
+def ripple_netlist(path, vdd_vg1_p_af=50.0, vss_fold1_n_af=20.0):
+    """A flat netlist with 0.1 fF from every ripple net to both nets of every pair, and two imbalances."""
+    lines = ["* test netlist", ".subckt biquad_hq inp inn outp outn vdd vss",
+             "X0 vg1_p o1_p sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85"]
+    for ripple in capacitors.RIPPLE_NETS:
+        for pair in capacitors.SENSITIVE_PAIRS:
+            lines += [f"C{len(lines)} {ripple} {net} 1e-16" for net in pair]
+
+    # part of the vdd imbalance reaches a piece of vg1_p
+    lines.append(f"C{len(lines)} vdd vg1_p__2 {vdd_vg1_p_af * 0.6e-18:g}")
+    lines.append(f"C{len(lines)} vg1_p vdd {vdd_vg1_p_af * 0.4e-18:g}")
+    lines.append(f"C{len(lines)} fold1_n vss {vss_fold1_n_af * 1e-18:g}")
+    lines.append(".ends biquad_hq")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ripple_imbalance_known_answer(tmp_path):
+    print("reading the ripple couplings of a netlist with two known imbalances")
+    netlist = ripple_netlist(tmp_path / "ripple.spice")
+    rows = capacitors.ripple_imbalances(netlist)
+    ripple, positive, negative, difference = rows[0]
+    assert (ripple, positive, negative) == ("vdd", "vg1_p", "vg1_n")
+    assert difference == pytest.approx(50.0, abs=1e-6)
+    second = rows[1]
+    assert second[:3] == ("vss", "fold1_p", "fold1_n")
+    assert second[3] == pytest.approx(-20.0, abs=1e-6)
+    assert all(abs(row[3]) < 1e-6 for row in rows[2:])
+    assert hq_response.ripple_imbalance(netlist) == pytest.approx(50.0, abs=1e-6)
+
+
+def test_ripple_imbalance_swapped_pair_and_larger_negative(tmp_path):
+    print("swapping vg1_p and vg1_n, then making the vss imbalance the larger one")
+    text = ripple_netlist(tmp_path / "ripple.spice").read_text()
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(text.replace("vg1_p", "vg1_x").replace("vg1_n", "vg1_p").replace("vg1_x", "vg1_n"))
+    rows = capacitors.ripple_imbalances(swapped)
+    assert rows[0][:3] == ("vdd", "vg1_p", "vg1_n")
+    assert rows[0][3] == pytest.approx(-50.0, abs=1e-6)
+
+    larger = ripple_netlist(tmp_path / "larger.spice", vss_fold1_n_af=80.0)
+    rows = capacitors.ripple_imbalances(larger)
+    assert rows[0][:3] == ("vss", "fold1_p", "fold1_n")
+    assert rows[0][3] == pytest.approx(-80.0, abs=1e-6)
+    assert hq_response.ripple_imbalance(larger) == pytest.approx(80.0, abs=1e-6)
+
+
+def test_ripple_imbalance_bad_netlist_fails(tmp_path):
+    text = ripple_netlist(tmp_path / "ripple.spice").read_text()
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text.replace("fold1_n vss 2e-17", "fold1_n vss twenty"))
+    with pytest.raises(ValueError):
+        capacitors.ripple_imbalances(garbled)
+
+    # a netlist without one of the summing nodes
+    missing = tmp_path / "missing.spice"
+    missing.write_text("\n".join(line for line in text.splitlines() if "xcore_sum2_n" not in line) + "\n")
+    with pytest.raises(ValueError, match="xcore_sum2_n"):
+        capacitors.ripple_imbalances(missing)
+    with pytest.raises(OSError):
+        capacitors.ripple_imbalances(tmp_path / "absent.spice")
