@@ -51,7 +51,10 @@ plots: setup
 # biquad_hq drawn from the kit's device generators, into build/layout
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/biquad_hq.gds
+	rm -f build/layout/ota.gds build/layout/ota.ports build/layout/biquad_hq.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl </dev/null > build/layout/ota.log 2>&1
+	grep '^ota' build/layout/ota.log
+	test -s build/layout/ota.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/biquad_hq.tcl </dev/null > build/layout/magic.log 2>&1
 	grep '^biquad_hq' build/layout/magic.log
 	test -s build/layout/biquad_hq.gds
@@ -62,9 +65,10 @@ extract: layout
 	signoff extract signoff/biquad_hq.toml biquad_hq
 	$(PYTHON) -m filtertools.merge_fingers build/extracted/biquad_hq.spice build/extracted/biquad_hq_merged.spice
 
-# picture of the drawn biquad_hq, rendered by KLayout's Python module
+# pictures of the drawn biquad_hq and its OTA cell, rendered by KLayout's Python module
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py --gds build/layout/biquad_hq.gds --output doc/biquad_hq_layout.png
+	$(PYTHON_EXE) scripts/plot_layout.py --gds build/layout/ota.gds --output doc/ota_layout.png --width 480
 
 # offset spread of one OTA over 8 mismatch samples, schematic against the drawn OTA
 ota-offset: layout
