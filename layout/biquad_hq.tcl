@@ -26,13 +26,14 @@ close $ports_file
 proc placed_cell {y name names} {
     getcell ota child 0 0 parent 0um [g $y]um
     identify $name
+    set ::extent($::row) $::ota_half
+
+    # each port's riser starts 0.3 um down its spine, inside the cell
     foreach port $::ota_ports {
         lassign $port net x py
         if {[dict exists $names $net]} {set net [dict get $names $net]}
         pin $net $x [expr {$y + $py - 0.3}]
     }
-    set ::extent($::row) $::ota_half
-
     return [expr {$y + $::ota_height}]
 }
 

@@ -66,24 +66,33 @@ proc pin {net x y} {lappend ::pins($::row) [list $net [g $x] $y]}
 proc track {x1 x2 y} {rect m3 [expr {$x1 - 0.25}] [expr {$y - 0.2}] [expr {$x2 + 0.25}] [expr {$y + 0.2}]}
 proc riser {x y1 y2} {rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2}
 
+# finger pitch of the kit's MOSFET cells; below 0.19 um the contacts set it, not the gate length
+proc pitch {l} {expr {max($l + 0.29, 0.48)}}
+
 # MOSFET with its diffusion bottom at y: sources joined on met1 below, drains on met2 across the middle,
 # gates on met1 above; three via stacks on the outer side (side -1 left, +1 right)
+# Below 0.19 um with more than one finger the kit puts every other gate contact below the diffusion, so
+# the sources join on met3 a quarter of the way up and a second gate bar below meets the first beside the device.
 proc fet {name model w l nf x y side gate source drain} {
-    set p [expr {$l + 0.29}]
+    set p [pitch $l]
     set pmos [string match p* $model]
+    set alternate [expr {$nf > 1 && $l < 0.19}]
     set mid [expr {$y + $w / 2.0}]
     set top [expr {$y + $w}]
     set gy [expr {$top + ($pmos ? 0.32 : 0.275)}]
-    set sy [expr {$y - 0.35}]
+    set sy [expr {$alternate ? $y + $w / 4.0 : $y - 0.35}]
     set half [expr {$nf * $p / 2.0 + 0.145}]
     set cell [device $model w $w l $l nf $nf guard 0 topc 1 botc 0]
-    place $cell $name $x [expr {$mid - ($pmos ? -0.18 : -0.155)}] 0
+    set offset [expr {$alternate ? 0 : ($pmos ? -0.18 : -0.155)}]
+    place $cell $name $x [expr {$mid - $offset}] 0
     set xg [expr {$x + $side * ($half + 0.6)}]
     set xd [expr {$xg + $side * 0.8}]
     set xs [expr {$xd + $side * 0.8}]
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$x + $side * ($k - $nf / 2.0) * $p}]
-        if {$k % 2 == 0} {
+        if {$k % 2 == 0 && $alternate} {
+            stack $sx $sy 1 3
+        } elseif {$k % 2 == 0} {
             rect m1 [expr {$sx - 0.115}] $sy [expr {$sx + 0.115}] $y
         } else {
             rect m1 [expr {$sx - 0.13}] [expr {$mid - 0.16}] [expr {$sx + 0.13}] [expr {$mid + 0.16}]
@@ -91,12 +100,20 @@ proc fet {name model w l nf x y side gate source drain} {
         }
     }
     set first [expr {$x - $side * $nf / 2.0 * $p}]
-    rect m1 $first [expr {$sy - 0.15}] $xs [expr {$sy + 0.15}]
+    if {$alternate} {
+        set by [expr {$y - ($gy - $top)}]
+        rect m3 $first [expr {$sy - 0.2}] $xs [expr {$sy + 0.2}]
+        rect m1 [expr {$first + $side * $p / 2.0}] [expr {$by - 0.115}] $xg [expr {$by + 0.115}]
+        rect m1 [expr {$xg - 0.115}] [expr {$by - 0.115}] [expr {$xg + 0.115}] $gy
+        stack $xs $sy 3 4
+    } else {
+        rect m1 $first [expr {$sy - 0.15}] $xs [expr {$sy + 0.15}]
+        stack $xs $sy 1 4
+    }
     rect m2 [expr {$first + $side * ($p - 0.2)}] [expr {$mid - 0.17}] $xd [expr {$mid + 0.17}]
     rect m1 [expr {$first + $side * $p / 2.0}] [expr {$gy - 0.115}] $xg [expr {$gy + 0.115}]
     stack $xd $mid 2 4
     stack $xg [expr {$gy + 0.1}] 1 4
-    stack $xs $sy 1 4
     pin $drain $xd $mid
     pin $gate $xg [expr {$gy + 0.1}]
     pin $source $xs $sy
@@ -149,7 +166,7 @@ proc item {spec x y side} {
 proc item_width {spec} {
     if {[lindex $spec 0] eq "cap"} {return [expr {[lindex $spec 2] + 3.26}]}
     lassign $spec model name w l nf
-    return [expr {$nf * ($l + 0.29) + 2.84 + 0.6}]
+    return [expr {$nf * [pitch $l] + 2.84 + 0.6}]
 }
 
 # row of items from the axis outward; a pair {left right} gives both halves explicitly
@@ -165,7 +182,7 @@ proc row {kind y items} {
             set right $spec
         }
         set width [item_width $left]
-        set inner [expr {$kind eq "cap" ? $width / 2.0 - 0.7 : [lindex $left 4] * ([lindex $left 3] + 0.29) / 2.0 + 0.245}]
+        set inner [expr {$kind eq "cap" ? $width / 2.0 - 0.7 : [lindex $left 4] * [pitch [lindex $left 3]] / 2.0 + 0.245}]
         set x [expr {round(($cursor + $inner) * 200) / 200.0}]
         set top [expr {max($top, [lindex [item $left [expr {-$x}] $y -1] 1])}]
         if {[llength [lindex $spec 0]] > 1} {
