@@ -9,8 +9,8 @@ set size {
     cascode_p  {pfet_01v8_lvt 20 1 8}
     source     {pfet_01v8_lvt 20 2 6}
     sink       {nfet_01v8 12.225 1 4}
-    sink_cmfb  {nfet_01v8 4 0.5 1}
-    cascode_n  {nfet_01v8 6 0.6 4}
+    sink_cmfb  {nfet_01v8 2 0.5 2}
+    cascode_n  {nfet_01v8 6 0.6 6}
     switch_n   {nfet_01v8_lvt 0.42 0.15 1}
     switch_p   {pfet_01v8_lvt 0.42 0.35 1}
     refresh    {4.85 4.85}
