@@ -192,21 +192,24 @@ planned 7.1 s a microsecond would take about 120 minutes, beside some 30 minutes
 
 ## Layout
 
-biquad_hq is drawn in Magic from the kit's device generators by layout/biquad_hq.tcl (`make layout`, into
-build/layout). It is clean in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS.
-signoff/biquad_hq.toml judges it, with the hq_response bench simulating its extracted netlist alone at the four
-corners: its gain at 125 to 500 kHz against its charge model (hq_gain) and its K6 to CA ratio as extracted
-(k6_ratio, a row of the project's own). doc/layout.md gives its floorplan, arrays, track plan and extracted
-figures.
+biquad_hq is drawn in Magic from the kit's device generators (`make layout`, into build/layout). The OTA with
+its CMFB is one cell of its own (layout/ota.tcl, with every device size in one table at its top), placed twice
+by layout/biquad_hq.tcl, and both scripts share the track procedures of layout/tracks.tcl. The block is clean in
+the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS. signoff/biquad_hq.toml judges
+it, with the hq_response bench simulating its extracted netlist alone at the four corners: its gain at 125 to
+500 kHz against its charge model (hq_gain), its K6 to CA ratio as extracted (k6_ratio) and the largest
+difference between the halves' couplings to the supply, biases, clocks and references (ripple_imbalance), the
+last two rows of the project's own. The biquad_hq layout document gives the floorplan, the cell, the arrays,
+the track plan and the extracted figures.
 
 The filter's rows run on the same extraction with the parallel fingers of each device merged into one
 multi-finger device (`make extract`, python3 -m filtertools.merge_fingers, into build/extracted). A drawn finger
-is one transistor in Magic's netlist, 236 in all, and the merged netlist holds 90 with every capacitance kept,
+is one transistor in Magic's netlist, 264 in all, and the merged netlist holds 90 with every capacitance kept,
 so the whole filter simulates in about three quarters of the time (the model bench's filter record at tt took
 136 s of CPU against 182 s, side by side on copies of commit 424f83b). A device of nf fingers carries exactly the
 current of nf single fingers in the kit's models (14 fingers of 10 um against one device of nf = 14 and 140 um,
 checked with an operating point at tt), and the model bench's record at tt moved by 0.002 dB between the two
-netlists. Eight dummies with every terminal on one net are left out. signoff/biquad_hq.toml keeps Magic's own
+netlists. The 24 dummies with every terminal on one net are left out. signoff/biquad_hq.toml keeps Magic's own
 netlist for the block's rows.
 
 ## Model, trim register and noise

@@ -162,7 +162,7 @@ The model's response at typical parameters (`make model-response`, doc/model.md)
 
 ![biquad_hq layout](biquad_hq_layout.png)
 
-biquad_hq is 168.3 by 450.2 um, clean in DRC and matched in LVS (doc/layout.md). The rest of the filter is not
+biquad_hq is 221.2 by 517.4 um, clean in DRC and matched in LVS (biquad_hq layout). The rest of the filter is not
 drawn.
 
 ## Not yet met

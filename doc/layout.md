@@ -1,49 +1,77 @@
 # biquad_hq layout
 
-The high-Q biquad (biquad_hq, with hq_core, both OTAs and both CMFBs) is drawn by layout/biquad_hq.tcl, a Magic
-script that places the kit's own device cells (magic::gencell with the sky130 generators) and wires them
-itself. You build it with `make layout`, which writes build/layout/biquad_hq.gds, and you redraw the picture
-below with `make layout-plot`. The GDS is never committed.
+The high-Q biquad (biquad_hq, with hq_core, both OTAs and both CMFBs) is drawn in Magic from the kit's device
+generators (magic::gencell with the sky130 procedures) by two scripts. layout/ota.tcl draws one OTA with its CMFB
+as a cell of its own, and layout/biquad_hq.tcl places that cell twice, draws hq_core's switches and capacitor
+arrays, and wires everything. Both scripts source layout/tracks.tcl, which holds the shared procedures for
+devices, rows, channels, tracks and spines. Each script places its own rows and names its own tracks. You build
+both cells with `make layout`, which writes build/layout/ota.gds, build/layout/ota.ports and
+build/layout/biquad_hq.gds, and you redraw the pictures with `make layout-plot`. The GDS is never committed, and
+the extraction is flat.
 
 ![biquad_hq layout](biquad_hq_layout.png)
 
 ## Floorplan
 
-The block is 168.3 um wide and 439.4 um tall (73,967 um2). Its two halves are mirror images about the vertical
+The block is 221.2 um wide and 517.4 um tall (114,470 um2). Its two halves are mirror images about the vertical
 axis x = 0: the P half is drawn at x < 0, and the N half is the same drawing flipped, with every net swapped for
-its partner (vg1_p for vg1_n, inn for inp and so on). Twenty rows are stacked from the bottom up, each with its
+its partner (vg1_p for vg1_n, inn for inp and so on). Fourteen rows are stacked from the bottom up, each with its
 routing channel above it.
 
 | Rows (bottom up) | Contents |
 |---|---|
-| 0 | OTA2's PMOS cascodes and sources, two of CMFB2's PMOS switches |
-| 1 | OTA2's input pair and tail halves, the other two PMOS switches |
-| 2 | OTA2's folding sinks and NMOS cascodes, CMFB2's NMOS switches |
-| 3 | CMFB2 refresh (50 fF) and sense (100 fF) capacitors |
-| 4 to 8 | Array 2 (CB, K3), its edge row with the CB and K5 fractions |
-| 9, 10 | hq_core's NMOS and PMOS switches |
-| 11 to 15 | Array 1 (CA, K6), its edge row with the CA, K1 and K4 fractions |
-| 16 | CMFB1 capacitors |
-| 17 to 19 | OTA1, mirrored from OTA2 |
+| 0 | OTA cell, as OTA2 and CMFB2 |
+| 1 to 5 | Array 2 (CB, K3), its edge row with the CB and K5 fractions |
+| 6, 7 | hq_core's NMOS and PMOS switches |
+| 8 to 12 | Array 1 (CA, K6), its edge row with the CA, K1 and K4 fractions |
+| 13 | OTA cell, as OTA1 and CMFB1 |
 
-The OTA input pair is drawn ABBA across the axis: 7 fingers of 10 um a segment, so each device is two segments
-of 70 um, with a 2-finger dummy at each outer end whose gate, source and drain sit on vdd. The tail is split
-into two halves of 4 x 16 um, one each side. The larger devices are split into fingers as below; LVS merges
-them back into the schematic's devices.
+The cell is placed unflipped, centred on the axis, and its ports take the names of the level above (vg_p
+becomes vg1_p or vg2_p, out_p becomes o1_p or outp). Each port rises on met4 from the cell's top edge to its own
+track in the channel above the cell.
 
-| Device | Schematic | Drawn, each half |
+## The OTA cell
+
+![OTA cell](ota_layout.png)
+
+The cell is 159.2 um wide and 130.7 um tall. It holds four rows, from the bottom up: the PMOS cascodes and
+sources, the input pair with the tail halves, the folding sinks and NMOS cascodes, and the CMFB's refresh
+(50 fF) and sense (100 fF) capacitors. Each MOS row also takes the CMFB switches of its polarity. The cell has its
+own channels and its own spines, and every port's spine runs up to the top edge, where it is labelled on met4.
+
+| Port | Net |
+|---|---|
+| vg_p, vg_n | Inverting and non-inverting input (the first or second virtual ground) |
+| out_p, out_n | Outputs |
+| vbn, vbnc, vbp, vbpc, vbt | Bias lines |
+| vcmo, vbcm | Output common-mode reference and CMFB bias reference |
+| p1, p1b, p2, p2b | Clock phases |
+| vdd, vss | Supply |
+
+Every shared port (a bias, a clock, the supply) has a spine in each field, so it appears twice at the top edge,
+once on each side. The folding nodes, the PMOS sources, the tail, the CMFB node and the refresh capacitor
+plates stay inside the cell.
+
+The input pair is drawn ABBA across the axis, 7 fingers of 10 um a segment, so each device is two segments of
+70 um, the inner two on vg_n and the outer two on vg_p. Every segment sits between two 2-finger dummies whose
+gate, source and drain are on vdd, so both inputs have the same neighbours. The tail is split into two halves of
+4 x 16 um, one each side. LVS merges the fingers back into the schematic's devices.
+
+| Device | Schematic | Drawn |
 |---|---|---|
-| Input pair (M1, M2) | 140 / 0.6 | 2 x (7 x 10) / 0.6 |
-| Tail (MT) | 128 / 2 | 4 x 16 / 2 |
+| Input pair (M1, M2) | 140 / 0.6 | 2 segments of 7 x 10 / 0.6 |
+| Tail (MT) | 128 / 2 | 4 x 16 / 2 each half |
 | PMOS cascode (MCPP) | 160 / 1 | 8 x 20 / 1 |
 | PMOS source (MPP) | 120 / 2 | 6 x 20 / 2 |
 | Folding sink (MSP1) | 48.9 / 1 | 4 x 12.225 / 1 |
-| NMOS cascode (MCNP) | 24 / 0.6 | 4 x 6 / 0.6 |
+| CMFB sink (MSP2) | 4 / 0.5, nf = 2 | 2 x 2 / 0.5 |
+| NMOS cascode (MCNP) | 36 / 0.6 | 6 x 6 / 0.6 |
 
-Every other device is drawn as written in its schematic, with one finger. Each MOS row has a substrate or well
-tap along its bottom, and PMOS rows a second one along their top, because the 20 um fingers would otherwise
-reach past the 15 um latch-up distance (LU.3). NMOS taps go to vss and NWELL taps to vdd. vss is the only net
-that taps the substrate.
+Every other device is drawn as written in its schematic, with one finger. The sizes stand in one table at the
+top of layout/ota.tcl (model, finger width, length and fingers of a segment), so a size change is one edit
+there and the matching one in the schematic. Each MOS row has a substrate or well tap along its bottom, and PMOS
+rows a second one along their top, because the 20 um fingers would otherwise reach past the 15 um latch-up
+distance (LU.3). NMOS taps go to vss and NWELL taps to vdd. vss is the only net that taps the substrate.
 
 ## Capacitor arrays
 
@@ -71,69 +99,100 @@ Array 2, second integrator (top plates on vg2):
 
 The fractional rectangles sit in an edge row next to their array, P on the left and its mirror on the right:
 CA, K1 and K4 (outward from the axis) at the lower edge of array 1, facing the switches, and CB and K5 at the
-upper edge of array 2. The CMFB capacitors form a row of their own beside each OTA. Every MIM has its top plate
-on the node that the schematic names first (the virtual ground or summing node), and its bottom plate reaches
-met4 through the kit cell's own strip, which faces the axis.
+upper edge of array 2. Every MIM has its top plate on the node that the schematic names first (the virtual
+ground or summing node), and its bottom plate reaches met4 through the kit cell's own strip, which faces the
+axis. Capacitor rows leave 1.5 um free on each side of the axis for the track crossings.
 
 ## Track plan
 
-Routing keeps to two layers above the devices. In each channel, every net of the row below gets one met3 track
-(0.4 um wide on a 0.8 um pitch), and every pin of that row rises on met4 from a via stack to its own track.
-Nets that reach more than one channel are joined by met4 spines in two fields outside the rows, P nets on the
-left and N nets on the right, shared nets in both. Inside a device, sources are joined on met1 below the
-fingers, drains on met2 across their middle and gates on met1 above them, and the three via stacks sit beside
-the device in the order gate, drain, source, so that a switch's gate riser never runs next to a virtual ground.
+Routing keeps to met3 tracks and met4 risers and spines above the devices. In each channel, every net of the
+row below gets a met3 track (0.4 um wide on a 0.8 um pitch), and every pin of that row rises on met4 from a via
+stack to its own track. Nets that reach more than one channel are joined by met4 spines in two fields outside
+the rows, P nets on the left and N nets on the right, shared nets in both. Inside a device, sources are joined on
+met1 below the fingers, drains on met2 across their middle and gates on met1 above them, and the three via
+stacks sit beside the device in the order gate, drain, source.
 
-Tracks are ordered from the row upward: clocks, vdd, biases and references, other signals, then the virtual
-grounds and summing nodes in the order vg1, sum1, sum2, vg2 between two vss shield tracks, and the OTA outputs
-last. Spines are ordered from the core outward: vg1, sum1, vss, sum2, vg2, vss, then the outputs and other
-signals, and the clocks outermost. A summing node is the top plate of a switched capacitor, so any wire of its
-own bottom plate running beside it adds to that capacitor; inside the shields each neighbour pair only couples a
-virtual ground to vcmi. The OTA outputs (o1_p, o1_n, outp, outn) get a free place on each side of their tracks
-and spines, because they drive the longest wires.
+Tracks are ordered from the row upward: clocks, vdd, biases and references, the other nets that have no
+partner, a vss shield, then the P and N nets. In biquad_hq the virtual grounds and summing nodes follow in the
+order vg1, sum1, sum2, vg2 between two vss shields, and the second outputs come last. In the cell the inputs
+lie between two vss shields and the outputs come last. A vss shield closes every channel that holds a P or N
+net. A summing node is the top plate of a switched capacitor, so any wire of its own bottom plate running beside
+it adds to that capacitor, and inside the shields each neighbour pair only couples a virtual ground to vcmi.
 
-Each second-output track that crosses its own half's vg1 spine runs on across the other half's vg1 spine, so
-that each first virtual ground is crossed by both second outputs alike. The K6 units themselves sit side by
-side on the axis, their bottom-plate strips facing each other.
+A P net and its partner take two neighbouring track heights. In its own half each net takes the lower one, and
+the two swap on the axis. Both cross on the same path, mirrored, one bridging the other on met4 and the other
+passing under it on met2. So each half's own net has the same neighbours above and below it whatever the order
+of the channel. A pair that crosses the axis an odd number of times runs across it in one more of its channels,
+so that both nets carry as much met2 as met4. In biquad_hq each pair now crosses twice or four times. In the
+cell the input pair crosses once, because it has a track in one channel only. Every track also runs as far as
+its partner's mirror image, so both nets of a pair run the same length beside their neighbours.
+
+Each second-output track that crosses its own half's vg1 spine runs on across the other half's vg1 spine, so that
+each first virtual ground is crossed by both second outputs alike. The K6 units themselves sit side by side on
+the axis, their bottom-plate strips facing each other.
+
+## Coupling to the ripple
+
+A supply ripple reaches both halves in common mode, and every node's common mode moves with it, so only the
+difference between the halves' couplings turns it into an output. The hq_response bench reads Magic's flat
+netlist and prints ripple_imbalance, the largest |C(R, X_p) - C(R, X_n)| over the ripple nets R (vdd, vss, the
+five bias lines and vbcm, the six clock lines, vcmo and vcmi) and the sensitive pairs X (vg1, vg2, sum1, sum2,
+the folding nodes, the PMOS sources and the CMFB refresh plates of both OTAs). Its limit of 100 aF comes from
+the filter's psrr bench. The layout of commit 4eb3ea4, at 65.5 aF, gave 84.1 dB at tt without mismatch, and
+earlier drafts at 150 aF and 2.4 fF gave 77.6 and 61.5 dB (design-failure note on the halves' coupling to the
+ripple), so 100 aF keeps the layout's own share near 80 dB, well under the schematic's mismatch. The outputs
+are left out because they are driven.
+
+The largest differences of the drawn block, from `signoff extract signoff/biquad_hq.toml biquad_hq` on commit
+70a89fa:
+
+| Nets | P less N |
+|---|---|
+| vss to vg1 | +38.4 aF |
+| vss to vg2 | -24.6 aF |
+| vss to the folding nodes, each OTA | -7.0 aF |
+| vdd to the folding nodes, each OTA | +6.4 aF |
+| vdd to vg1, vg2 | +3.1, +3.3 aF |
+| vcmo to vg2 | +3.1 aF |
+| vss to o1, outp (outputs, not in the figure) | +158.6, +160.0 aF |
+
+The remaining differences come from the crossings, whose met2 and met4 halves see different surroundings in
+different channels.
 
 ## Results
 
-The checks below come from `make layout` and `signoff run signoff/biquad_hq.toml` in the CI run of a clean clone
-of commit d8d45fe, so they are from the drawn and extracted block with the OTA's 200 uA tail.
+The checks below are from the drawn and extracted block of commit 70a89fa, with the OTA sizes of that commit.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | DRC, Magic's full rules | 0 errors |
-| LVS | match: 124 devices after parallel devices are merged, 20 ports |
-| Extracted wiring capacitance, whole block | 4687 fF |
-| hq_gain, four corners | +0.024 to +0.092 dB (limit -0.2 to 0.2 dB) |
-| k6_ratio, four corners | +0.12% to +0.37% (limit -1% to 1%) |
-| Planted fault (tests/faults/layout_vg_switch_phase.patch) | caught by LVS: p1e gains and p2e loses two switch gates |
-| Verdict of that run | SIGNOFF PASS |
+| LVS | match |
+| Capacitors between nets in Magic's netlist, summed | 6344 fF |
+| Magic's netlist | 264 transistors (24 of them shorted dummies) and 74 MIMs, 90 transistors after merge_fingers |
+| hq_gain, four corners | +0.033 to +0.098 dB (limit -0.2 to 0.2 dB) |
+| k6_ratio, four corners | +0.095% to +0.170% (limit -1% to 1%) |
+| ripple_imbalance | 38.4 aF (limit 100 aF) |
 
-The capacitances below come from `signoff extract signoff/biquad_hq.toml` on commit c4184bc, before the OTA's tail
-and folding sinks were widened. They have not been extracted again since. The block has grown from 439.4 to 450.2 um in height.
+DRC and LVS come from `signoff run signoff/biquad_hq.toml --only drc,lvs`, and the rows from `signoff sim
+signoff/biquad_hq.toml hq_response --corner C` at each corner. The filter's rows on the same extraction,
+with its fingers merged (`make extract`), gave the following, from `signoff sim signoff/filter.toml BENCH
+--corner tt` on commit 70a89fa and, with the earlier OTA sizes (NMOS cascodes of 24 um, one cmfb sink finger of 4
+um), on commit beb7c2f. The rest of the filter is simulated from its schematics.
 
-| Extracted wiring capacitance | P half | N half |
+| Bench | Commit 70a89fa | Commit beb7c2f |
 |---|---|---|
-| vg1 to the same half's second output | 0.351 fF | 0.331 fF |
-| vg1 to the other half's second output, K6's own unit included | 3.054 fF | 3.046 fF |
-| vg1 to the same and the other second output, K6's top plates on vss | 0.351 / 0.322 fF | 0.332 / 0.334 fF |
-| vg1 to the same half's first output, CA's own units included | 14.32 fF | 14.07 fF |
-| Second output (outp, outn), total | 164.2 fF | 167.6 fF |
-| First output (o1_p, o1_n), total | 141.7 fF | 137.6 fF |
+| psrr, no mismatch | 84.5 dB | 84.3 dB |
+| psrr, 8 mismatch samples | 59.7 to 78.3 dB (sample 5 lowest) | 62.3 to 74.9 dB |
+| passband gain, 125 to 500 kHz | -0.163 to -0.018 dB | -0.168 to -0.019 dB |
 
-The third row comes from a copy of layout/biquad_hq.tcl in which only the two K6 units' top plates are moved to
-vss, extracted the same way, so it isolates the routing: each first virtual ground sees the two second outputs
-within 0.03 fF of each other. The unit's own fringe (about
-2.7 fF) adds to K6 and to CA alike, so it does not move the K6 to CA ratio. Clock couplings to the virtual
-grounds are equal in the two halves to within 0.001 fF (at most 0.41 fF, to p1b), so they act in common mode.
+The psrr row's limit is 40 dB. The schematic of commit 70a89fa gave 57.2 to 72.2 dB in its own 8 samples (`--schematic`), so the
+lowest samples come from mismatch, not from the layout. Note that commit 70a89fa takes the new OTA sizes without
+the bias block's new cascode devices, which stay as they were.
 
-Note that each OTA output carries about 140 to 170 fF of wiring, against the 13 fF that the schematic's wire
-loads assumed. The outputs run from the OTAs at the ends of the block to both arrays and to the switches in the
-middle. The hq_response bench simulates the extracted netlist with this load, and hq_gain and k6_ratio are
-judged on it.
+Note that each OTA output carries far more wiring than the 13 fF that the schematic's wire loads assumed. The
+outputs run from the OTAs at the ends of the block to both arrays and to the switches in the middle. The
+hq_response bench simulates the extracted netlist with this load, and hq_gain and k6_ratio are judged on it.
 
 ## Offset spread of the drawn OTA
 
