@@ -12,8 +12,7 @@ XM2 trimp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=140 l=0.6 ad=40.6 as=40.6 p
 * folding sinks, a small part on cmfb
 * The folding node sets the second pole, so the sinks are kept at L=1: the old W=160 L=4 sinks put 0.7 pF there.
 * The cmfb devices are two fingers of 2 um, the width of the bias block's replica device. A single 4 um
-* finger conducts about 12% more at the same gate voltage, which put every output common mode 8 to 14 mV
-* below vcmo.
+* finger conducts about 10% more at the same gate voltage and put the output common mode about 8 mV low.
 XMSP1 trimp vbn vss vss sky130_fd_pr__nfet_01v8 w=48.9 l=1 ad=14.181 as=14.181 pd=98.38 ps=98.38 $ 110 uA, W/L=49 keeps it saturated near 0.27 V
 XMSP2 trimp cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, short and small to keep the cmfb node light
 XMSN1 trimn vbn vss vss sky130_fd_pr__nfet_01v8 w=48.9 l=1 ad=14.181 as=14.181 pd=98.38 ps=98.38
