@@ -86,6 +86,24 @@ resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 
 The stretch rows are met as well: the gain at 1.0 and 1.25 MHz is below -50 dB at every corner (-51.40 dB at
 ff_cold), and THD is below -70 dBc (-75.2 dBc at ss_cold).
 
+The OTA was resized (commit e21193b) and the common-mode reference mended (commit e89de22) after that run, so
+every filter row above is stale until the next CI run. The rows that the OTA's sizes move most were rerun with
+`signoff sim` on a scratch copy of the device lines of commit e21193b, with biquad_hq's drawn OTA given the same
+sizes and extracted, and the block rows on the commits themselves:
+
+| Parameter | Limit | New | Corner | Source |
+|---|---|---|---|---|
+| Passband gain at 125, 250, 375, 500 kHz, typical | -0.5 to 0.5 dB | -0.167 dB | tt | extracted |
+| Passband gain at 125, 250, 375, 500 kHz | -0.5 to 0.5 dB | -0.235 dB | ss_hot | extracted |
+| Differential phase margin of every OTA | at least 60 deg | 62.9 deg | ss_cold | extracted |
+| Common-mode phase margin of every OTA | at least 45 deg | 81.3 deg | ss_hot | extracted |
+| Power at typical | at most 5 mW | 2.71 mW | tt | extracted |
+| OTA gain over 0.3 V a side | at least 59 dB | 60.33 dB | ss_hot | OTA and bias, schematic |
+| Output OTA settling 40 ns into phase 1 | at most 100 ppm | 23.2 ppm | ss_hot | biquad_lq and its load, schematic |
+| Common-mode error of biquad_lq's OTAs 2 us after a 100 mV step | at most 10 mV | 3.9 mV | ff_cold | biquad_lq and its load, schematic |
+
+The OTA's gain is at least 59.25 dB at the corner crossings outside CI (doc/crossings.md).
+
 ## Trim span and step
 
 | Parameter | Worst | Where |
@@ -111,16 +129,21 @@ with this noise and every OTA's cubic term gives an SNDR of 49.1 dB over the ban
 ## Output common mode
 
 vcm_ref sets vcmo from the supply, and the switched capacitors load it through the divider, so vcmo sits a few
-millivolts below vdd/2, and the output common mode a further 8 to 14 mV below vcmo. Measured from the
-quiescent filter with the input at mid-supply, on the netlists of the CI run of commit fd54aa4 (`make
-common-mode`, doc/common_mode.md):
+millivolts below vdd/2. Each OTA's CMFB holds its output common mode at vcmo to within the errors below, which
+the cmfb testbench measures on biquad_lq's two OTAs in their section's own load, at the falling clk edge 2 us
+after a 100 mV common-mode step (`signoff sim signoff/filter.toml cmfb`, schematic). The larger error of the two
+OTAs is given.
 
-| Corner | vdd/2 | vcmo | vcmo - vdd/2 | Output common mode | Output - vcmo |
-|---|---|---|---|---|---|
-| tt | 0.9000 V | 0.8941 V | -5.9 mV | 0.8859 V | -8.1 mV |
-| ss_hot | 0.8100 V | 0.8057 V | -4.3 mV | 0.7926 V | -13.1 mV |
-| ss_cold | 0.8100 V | 0.8039 V | -6.1 mV | 0.7896 V | -14.2 mV |
-| ff_cold | 0.9900 V | 0.9846 V | -5.4 mV | 0.9758 V | -8.8 mV |
+| Corner | Output - vcmo |
+|---|---|
+| tt | +0.7 mV |
+| ss_hot | -2.1 mV |
+| ss_cold | -1.7 mV |
+| ff_cold | +3.9 mV |
+
+Before the fix of the common-mode reference, the output common mode sat 8 to 14 mV below vcmo in the quiescent
+filter (CI run of commit fd54aa4, `make common-mode`, doc/common_mode.md, which is stale until it is run again on
+a sign-off run of the new design).
 
 ## Stopband and aliases at every corner
 
@@ -174,7 +197,7 @@ signoff/pending lists what stays open, and CI prints it:
   the DAC (`make trim-register`), but any XSPICE instance makes ngspice take about three times the time points
   at the clock edges, so that mode runs outside the sign-off; it was run for the span at tt only. The register's
   reload after reset is checked in Icarus alone, and the start-up bench drives the DAC through the register.
-- Outside CI, the OTA's gain falls to 57.9 to 58.6 dB at two corner crossings (below its own 59 dB row), and
-  the clock phases' edges reach 1.1 to 1.55 ns at three crossings against the plan's 1 ns (doc/crossings.md).
+- Outside CI, the clock phases' edges reach 1.1 to 1.55 ns at three corner crossings against the plan's 1 ns
+  (doc/crossings.md).
 - The sign-off's runs add up to about 426 minutes on the machine of the CI run (about 760 before the shorter
   records), far over the 180 CPU minutes planned for a two-core machine.

@@ -3,10 +3,11 @@
 The passband rows (function_tt at tt, passband_gain at every corner) hold the gain at 125, 250, 375 and 500 kHz to
 the specification's limit of -0.5 to +0.5 dB. The 500 kHz tone is the tightest, because the ideal cascade already
 gives -0.217 dB there. The architecture's passband budget (Budgets) assumed 66 dB of OTA DC gain. The OTA gives
-less. Its own row, ota_gain, holds it to at least 59 dB, its block testbench gives 59.78 dB at ss_hot as the lowest
-gain over 0.3 V a side (CI run of commit d8d45fe), and the block testbenches at the corner crossings give
-58.59 dB at ff_hot_low_supply and 57.93 dB at ss_hot_rc_low, outside CI (doc/crossings.md). The finite-gain line of the budget is recomputed below at 59 dB, and at
-57.5 dB for the crossings.
+less. Its own row, ota_gain, holds it to at least 59 dB. With the NMOS cascode at W = 36 um (commit e21193b), its
+block testbench gives 60.33 dB at ss_hot as the lowest gain over 0.3 V a side, and the block testbenches at the
+corner crossings give 59.25 dB at ff_hot_low_supply and 59.41 dB at ss_hot_rc_low, outside CI (doc/crossings.md),
+all from `signoff sim` on the schematic. The finite-gain line of the budget is recomputed below at 59 dB, the
+row's limit, and at 59.25 dB for the crossings.
 
 ## How the figures are made
 
@@ -20,7 +21,8 @@ python3 -m filtertools.passband_budget
 
 which designs the capacitors as the netlists hold them, centring included (+0.10 dB of DC gain in section1 and 1.2%
 more Q in biquad_hq), and samples the output at the falling clk edge. You can give other gains with `--gains`, and
-the figures at 64.14 and 64.50 dB below come from `--gains 64.14,64.5`. The figures marked as the architecture's
+the figures at 59.25, 60.33 and 65.46 dB below come from `--gains 66,60.33,59.25,59` and `--gains 65.46,60.33`,
+printed on commit e21193b. The figures marked as the architecture's
 are not computed here, because the model does not contain those effects. Measured figures are from the
 transistor-level schematic and name their run.
 
@@ -32,7 +34,7 @@ The loss is the gain at A minus the gain of the same capacitors with ideal ampli
 |---|---|---|---|---|
 | 66 dB | -0.014 | -0.017 | -0.024 | -0.062 |
 | 59 dB | -0.032 | -0.039 | -0.054 | -0.140 |
-| 57.5 dB | -0.038 | -0.046 | -0.065 | -0.167 |
+| 59.25 dB | -0.031 | -0.038 | -0.053 | -0.136 |
 
 Against the ideal sections, the same cascade gives the errors below. The centring alone lifts the four tones by
 0.10 to 0.19 dB, and finite gain takes back part of it.
@@ -42,7 +44,7 @@ Against the ideal sections, the same cascade gives the errors below. The centrin
 | ideal amplifiers | +0.100 | +0.102 | +0.108 | +0.185 |
 | 66 dB | +0.086 | +0.084 | +0.084 | +0.123 |
 | 59 dB | +0.068 | +0.063 | +0.054 | +0.045 |
-| 57.5 dB | +0.062 | +0.056 | +0.043 | +0.019 |
+| 59.25 dB | +0.069 | +0.064 | +0.055 | +0.049 |
 
 Finite gain lowers the Q of both biquads, which the model reads from the pole pairs of one clock period's state
 map. The high-Q section's Q falls by 12.4/A, as the design review found for that section as built, and the low-Q
@@ -53,7 +55,7 @@ section's by about 3.8/A, less than the 5/A of the architecture.
 | ideal amplifiers | 523.55 | 5.0744 | | 408.13 | 1.1283 | |
 | 66 dB | 523.17 | 5.0427 | -0.62% | 408.00 | 1.1262 | -0.19% |
 | 59 dB | 522.71 | 5.0041 | -1.39% | 407.84 | 1.1235 | -0.42% |
-| 57.5 dB | 522.55 | 4.9910 | -1.64% | 407.78 | 1.1226 | -0.50% |
+| 59.25 dB | 522.73 | 5.0060 | -1.35% | 407.85 | 1.1237 | -0.41% |
 
 The loss is the same with the anti-alias RC at 3.9 or at 2.9 MHz, to 0.001 dB, so one figure stands in both columns
 of the budget.
@@ -63,37 +65,38 @@ of the budget.
 The table takes the architecture's lines and replaces its finite-gain line, which gave -0.058 dB typical and -0.086
 dB at the worst corner for 66 dB, by the charge model's figure.
 
-| Contribution | Typical, 59 dB | Worst corner, 59 dB | Worst corner, 57.5 dB | From |
+| Contribution | Typical, 59 dB | Worst corner, 59 dB | Worst corner, 59.25 dB | From |
 |---|---|---|---|---|
 | ideal sections | -0.217 | -0.217 | -0.217 | architecture, and the model |
 | anti-alias RC (3.9 MHz, 2.9 MHz at ss_hot) | -0.071 | -0.127 | -0.127 | architecture, and the model |
 | section1's C2 reset against the RC | -0.018 | -0.024 | -0.024 | architecture |
 | continuous input through the unswitched capacitors | -0.018 | -0.018 | -0.018 | architecture |
-| finite OTA gain | -0.140 | -0.140 | -0.167 | charge model |
+| finite OTA gain | -0.140 | -0.140 | -0.136 | charge model |
 | settling, ratio error at the cap corners, mismatch | -0.03 | -0.06 | -0.06 | architecture |
-| sum before centring | -0.494 | -0.586 | -0.613 | |
+| sum before centring | -0.494 | -0.586 | -0.582 | |
 | centring as built | +0.185 | +0.185 | +0.185 | charge model |
-| sum | -0.309 | -0.401 | -0.428 | |
-| margin to -0.5 dB | 0.19 | 0.10 | 0.07 | |
+| sum | -0.309 | -0.401 | -0.397 | |
+| margin to -0.5 dB | 0.19 | 0.10 | 0.10 | |
 
 The sum holds the specification's limit at 59 dB with 0.10 dB to spare at the worst corner. Finite gain only lowers
 the four tones, so it does not bring the response nearer the +0.5 dB limit.
 
 ## Measured passband
 
-The README's results table, from the CI run of a clean clone of commit d8d45fe (biquad_hq extracted, the other
-blocks from their schematics), gives the worst of the four tones below. For comparison, the charge model with the
-anti-alias RC is given at the lowest gain over the swing that the OTA's block testbench reports at that corner in
-the same run (`python3 -m filtertools.passband_budget --gains 64.88,59.78`).
+The figures below are from `signoff sim signoff/filter.toml passband` at tt and ss_hot on a scratch copy of the
+device lines of commit e21193b, with biquad_hq's drawn OTA given the same sizes and extracted (`make extract`),
+and the other blocks from their schematics. The branch itself cannot run the filter benches until the drawn OTA
+carries the new sizes. For comparison, the charge model with the anti-alias RC is given at the lowest gain over
+the swing that the OTA's block testbench reports at that corner on the same sizes.
 
-| Row | Corner | Measured | Charge model |
-|---|---|---|---|
-| function_tt | tt | -0.177 dB | -0.173 dB at 64.88 dB, 3.9 MHz |
-| passband_gain | ss_hot | -0.246 dB | -0.287 dB at 59.78 dB, 2.9 MHz |
+| Row | Corner | Measured | Charge model | Before (CI run of commit 228df71) |
+|---|---|---|---|---|
+| function_tt | tt | -0.167 dB | -0.168 dB at 65.46 dB, 3.9 MHz | -0.167 dB |
+| passband_gain | ss_hot | -0.235 dB | -0.279 dB at 60.33 dB, 2.9 MHz | -0.244 dB |
 
 Note that the four 0.1 V tones keep each OTA's output within about 0.2 V a side, mostly near the centre, so the
 OTAs of the measurement have more gain than the lowest over the swing, and the ss_hot measurement lies above the
-model at that gain. The budget's -0.401 dB at 59 dB lies 0.16 dB below the measured -0.246 dB.
+model at that gain. The budget's -0.401 dB at 59 dB lies 0.17 dB below the measured -0.235 dB.
 
 ## What the model leaves out
 
@@ -112,17 +115,17 @@ loss counts against that window.
 |---|---|---|---|---|
 | 66 dB | +0.000 | +0.002 | +0.006 | -0.031 |
 | 59 dB | +0.001 | +0.005 | +0.013 | -0.070 |
-| 57.5 dB | +0.001 | +0.006 | +0.015 | -0.083 |
+| 59.25 dB | +0.001 | +0.005 | +0.012 | -0.068 |
 
-## Rows at risk at 57.5 dB
+## Rows at risk at the crossings
 
-No passband row fails on this budget at 57.5 dB, but passband_gain keeps only 0.07 dB at the worst corner. That sum
+No passband row fails on this budget at 59.25 dB, and passband_gain keeps 0.10 dB at the worst corner. That sum
 is pessimistic, because neither crossing with the lowest gain has the 2.9 MHz anti-alias corner of ss_hot
 (ss_hot_rc_low has res and cap low, ff_hot_low_supply typical ones). The crossings are not sign-off corners, so no
-row is run there. hq_gain keeps 0.12 dB at 500 kHz after the 0.083 dB of finite gain. A K6 1% high, at the edge of
-its own row, costs about 0.07 dB more at 500 kHz (the design review, finding 18) and would leave about 0.05 dB.
+row is run there. hq_gain keeps 0.13 dB at 500 kHz after the 0.068 dB of finite gain. A K6 1% high, at the edge of
+its own row, costs about 0.07 dB more at 500 kHz (the design review, finding 18) and would leave about 0.06 dB.
 
 The lines that carry most of the remaining uncertainty are the architecture's, which the model does not contain:
 the settling, ratio and mismatch line (-0.06 dB at the worst corner) and section1's C2 against the RC. The output
-OTA's settling row (ota_settling) is met at ss_hot with 38 ppm, and the settling line has not been recomputed
-from it.
+OTA's settling row (ota_settling) is met at ss_hot with 23.2 ppm on commit e21193b (schematic), and the settling
+line has not been recomputed from it.
