@@ -50,7 +50,7 @@ Rref iref vss 10meg
 
 * phases, biases and references from the real blocks
 Xclock clk p1 p1b p1e p2 p2b p2e vdd vss clock_gen
-Xbias iref itrim vbn vbnc vbp vbpc vbt vbcm vcmi vdd vss bias
+Xbias iref itrim vbn vbnc vbp vbpc vbt vbcm vdd vss bias
 Xvcm vcmo vcmi vdd vss vcm_ref
 
 * trim DAC input diode on the bias block's trim copy

@@ -1,6 +1,6 @@
 * Cascode bias generator
 
-.subckt bias iref itrim vbn vbnc vbp vbpc vbt vbcm vcmi vdd vss
+.subckt bias iref itrim vbn vbnc vbp vbpc vbt vbcm vdd vss
 
 * reference input: the bench current enters one long NMOS diode, and the trim DAC's itrim and the
 * bias reference below are both copies of it from devices of the same size, so itrim spreads by
@@ -36,13 +36,12 @@ XMNCS nnc nncg vss vss sky130_fd_pr__nfet_01v8 w=4.71 l=1 ad=1.3659 as=1.3659 pd
 
 * common-mode reference, a half-size replica of one OTA half
 * vbcm settles where the cmfb device balances the folding node, so the output common mode needs no offset
-* from the CMFB. The replica input device takes vcmi at its gate, as the OTA's inputs do, because a diode
-* connection left the replica tail 0.11 to 0.25 V more Vds and vbcm up to 8 mV high.
+* from the CMFB. The replica input device is diode connected to put the tail near its Vds in the OTA.
 XMPCM1 pcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 15 uA, half the PMOS source
 XMPCM2 vbcm vbpc pcm vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMCMC vbcm vbnc foldr vss sky130_fd_pr__nfet_01v8 w=18 l=0.6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ half the NMOS cascode
 XMCMT tr vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 50 uA, half of one tail half
-XMCMI foldr vcmi tr vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.6 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of one input device
+XMCMI foldr foldr tr vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.6 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of one input device
 XMCMN foldr vbn vss vss sky130_fd_pr__nfet_01v8 w=24.45 l=1 ad=7.0905 as=7.0905 pd=49.48 ps=49.48 $ 55 uA, half the vbn sink
 XMCM foldr vbcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, half the cmfb device
 

@@ -2,7 +2,7 @@
 .subckt elliptic_lowpass inp inn outp outn clk iref trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * references and clocks
-Xbias iref itrim vbn vbnc vbp vbpc vbt vbcm vcmi vdd vss bias
+Xbias iref itrim vbn vbnc vbp vbpc vbt vbcm vdd vss bias
 Xvcm vcmo vcmi vdd vss vcm_ref
 Xclock clk p1 p1b p1e p2 p2b p2e vdd vss clock_gen
 

@@ -7,8 +7,7 @@ Iref vss iref 10u
 Rref iref vss 10meg
 
 * bias block with the trim DAC on itrim at code zero
-Xdut iref itrim vbn vbnc vbp vbpc vbt vbcm vcmi vdd vss bias
-Xvcm vcmo vcmi vdd vss vcm_ref
+Xdut iref itrim vbn vbnc vbp vbpc vbt vbcm vdd vss bias
 Vsense itrim itrim_dac 0
 Xtrim vss vss vss vss vss itrim_dac trimp trimn vdd vss trim_dac
 Rtrimp trimp vss 100k

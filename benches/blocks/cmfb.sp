@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Iref vss iref 10u
 Rref iref vss 10meg
-Xbias iref itrim vbn vbnc vbp vbpc vbt vbcm vcmi vdd vss bias
+Xbias iref itrim vbn vbnc vbp vbpc vbt vbcm vdd vss bias
 Xvcm vcmo vcmi vdd vss vcm_ref
 Xtrim vss vss vss vss vss itrim trimn trimp vdd vss trim_dac
 

@@ -8,7 +8,7 @@ Vss vss 0 0
 Vdd vdd vss {vdd}
 Iref vss iref 10u
 Rref iref vss 10meg
-Xbias iref itrim vbn vbnc vbp vbpc vbt vbcm vcmi vdd vss bias
+Xbias iref itrim vbn vbnc vbp vbpc vbt vbcm vdd vss bias
 Xvcm vcmo vcmi vdd vss vcm_ref
 XMtrim itrim itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -5,8 +5,7 @@ Vss vss 0 0
 Vdd vdd vss {vdd}
 Iref vss iref 10u
 Rref iref vss 10meg
-Xbias iref itrim vbn vbnc vbp vbpc vbt vbcm vcmi vdd vss bias
-Xvcm vcmo vcmi vdd vss vcm_ref
+Xbias iref itrim vbn vbnc vbp vbpc vbt vbcm vdd vss bias
 
 * drive the signed code from one swept source, through the register's output impedance
 * Each bit rounds the magnitude first, so a code of 2.9999 still reads as 3.
