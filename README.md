@@ -65,8 +65,8 @@ caught: the swapped CMFB references (startup), the OTA's cascodes at 0.15 um (ot
 reset does not clear (logic_bench) and a switch phase in the layout (LVS). doc/model-fault.md shows that the OTA
 fault moves the model's figures. doc/datasheet.md collects the figures for the integrator.
 
-Since that run the OTA's NMOS cascode is wider and the common-mode reference of the bias block copies the OTA
-more closely (doc/datasheet.md, Performance, gives the rows rerun on them). A block testbench of biquad_lq's two
+Since that run the OTA's NMOS cascode is wider and its cmfb devices have the finger width of the bias block's
+replica (doc/datasheet.md, Performance, gives the rows rerun on them). A block testbench of biquad_lq's two
 OTAs with their CMFBs (benches/blocks/cmfb.sp) holds their output common mode to within 10 mV of vcmo 2 us
 after a 100 mV step (cmfb_common_mode, own row), and the CMFB fault now patches the CMFB cell and biquad_hq's
 drawn CMFB switches alike and is caught there. That bench takes about 70 s a corner, against about 6 minutes

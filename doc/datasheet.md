@@ -86,10 +86,10 @@ resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 
 The stretch rows are met as well: the gain at 1.0 and 1.25 MHz is below -50 dB at every corner (-51.40 dB at
 ff_cold), and THD is below -70 dBc (-75.2 dBc at ss_cold).
 
-The OTA was resized (commit e21193b) and the common-mode reference mended (commit e89de22) after that run, so
-every filter row above is stale until the next CI run. The rows that the OTA's sizes move most were rerun with
-`signoff sim` on a scratch copy of the device lines of commit e21193b, with biquad_hq's drawn OTA given the same
-sizes and extracted, and the block rows on the commits themselves:
+The OTA's NMOS cascode was widened and its cmfb devices split into two 2 um fingers after that run (commit
+e21193b), so every filter row above is stale until the next CI run. The rows that these changes move most were
+rerun with `signoff sim` on a scratch copy of the device lines of commit e21193b, with biquad_hq's drawn OTA
+given the same sizes and extracted, and the block rows on the branch itself:
 
 | Parameter | Limit | New | Corner | Source |
 |---|---|---|---|---|
@@ -100,7 +100,8 @@ sizes and extracted, and the block rows on the commits themselves:
 | Power at typical | at most 5 mW | 2.71 mW | tt | extracted |
 | OTA gain over 0.3 V a side | at least 59 dB | 60.33 dB | ss_hot | OTA and bias, schematic |
 | Output OTA settling 40 ns into phase 1 | at most 100 ppm | 23.2 ppm | ss_hot | biquad_lq and its load, schematic |
-| Common-mode error of biquad_lq's OTAs 2 us after a 100 mV step | at most 10 mV | 3.9 mV | ff_cold | biquad_lq and its load, schematic |
+| Start-up after a 1 us supply ramp | at most 5 us | 2.46 us | ss_cold | extracted, register in Icarus |
+| Common-mode error of biquad_lq's OTAs 2 us after a 100 mV step | at most 10 mV | 9.2 mV | ss_cold | biquad_lq and its load, schematic |
 
 The OTA's gain is at least 59.25 dB at the corner crossings outside CI (doc/crossings.md).
 
@@ -129,21 +130,24 @@ with this noise and every OTA's cubic term gives an SNDR of 49.1 dB over the ban
 ## Output common mode
 
 vcm_ref sets vcmo from the supply, and the switched capacitors load it through the divider, so vcmo sits a few
-millivolts below vdd/2. Each OTA's CMFB holds its output common mode at vcmo to within the errors below, which
-the cmfb testbench measures on biquad_lq's two OTAs in their section's own load, at the falling clk edge 2 us
-after a 100 mV common-mode step (`signoff sim signoff/filter.toml cmfb`, schematic). The larger error of the two
-OTAs is given.
+millivolts below vdd/2. Each OTA's CMFB holds its output common mode near vcmo, to within the errors below, which
+the cmfb testbench measures on biquad_lq's two OTAs in their section's own load, with trim code 0, at the falling
+clk edge 2 us after a 100 mV common-mode step (`signoff sim signoff/filter.toml cmfb`, schematic, commit
+e21193b). The larger error of the two OTAs is given.
 
 | Corner | Output - vcmo |
 |---|---|
-| tt | +0.7 mV |
-| ss_hot | -2.1 mV |
-| ss_cold | -1.7 mV |
-| ff_cold | +3.9 mV |
+| tt | -3.1 mV |
+| ss_hot | -4.8 mV |
+| ss_cold | -9.2 mV |
+| ff_cold | -1.0 mV |
 
-Before the fix of the common-mode reference, the output common mode sat 8 to 14 mV below vcmo in the quiescent
-filter (CI run of commit fd54aa4, `make common-mode`, doc/common_mode.md, which is stale until it is run again on
-a sign-off run of the new design).
+The trim code moves the common mode of biquad_lq's first OTA, because the trim DAC puts its current into one
+folding node: about +3.7 mV a code at ss_cold. In the start-up bench at ss_cold, with trim code +5, the worst
+OTA ends 11.8 mV from vcmo (scratch copy with biquad_hq's drawn OTA given the new sizes, extracted). Before the
+cmfb devices were split, the output common mode sat 8 to 14 mV below vcmo in the quiescent filter (CI run of
+commit fd54aa4, `make common-mode`, doc/common_mode.md, which is stale until it is run again on a sign-off run of
+the new design).
 
 ## Stopband and aliases at every corner
 
@@ -199,5 +203,10 @@ signoff/pending lists what stays open, and CI prints it:
   reload after reset is checked in Icarus alone, and the start-up bench drives the DAC through the register.
 - Outside CI, the clock phases' edges reach 1.1 to 1.55 ns at three corner crossings against the plan's 1 ns
   (doc/crossings.md).
+- The trim DAC puts its current into one folding node of biquad_lq's first OTA, which moves that OTA's output
+  common mode by about +3.7 mV a code at ss_cold. The start-up row is met at code +5, and at that rate codes
+  above about 8 would leave its 20 mV window (not simulated).
+- biquad_hq's drawn OTA does not yet carry the new cascode width and cmfb fingers, so the figures rerun above
+  come from a scratch copy in which it does.
 - The sign-off's runs add up to about 426 minutes on the machine of the CI run (about 760 before the shorter
   records), far over the 180 CPU minutes planned for a two-core machine.
