@@ -103,7 +103,7 @@ given the same sizes and extracted, and the block rows on the branch itself:
 | Start-up after a 1 us supply ramp | at most 5 us | 2.46 us | ss_cold | extracted, register in Icarus |
 | Common-mode error of biquad_lq's OTAs 2 us after a 100 mV step | at most 10 mV | 9.2 mV | ss_cold | biquad_lq and its load, schematic |
 
-The OTA's gain is at least 59.25 dB at the corner crossings outside CI (doc/crossings.md).
+The OTA's gain is at least 59.24 dB at the corner crossings outside CI (doc/crossings.md, commit 19b85fb).
 
 ## Trim span and step
 

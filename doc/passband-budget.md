@@ -5,9 +5,9 @@ the specification's limit of -0.5 to +0.5 dB. The 500 kHz tone is the tightest, 
 gives -0.217 dB there. The architecture's passband budget (Budgets) assumed 66 dB of OTA DC gain. The OTA gives
 less. Its own row, ota_gain, holds it to at least 59 dB. With the NMOS cascode at W = 36 um (commit e21193b), its
 block testbench gives 60.33 dB at ss_hot as the lowest gain over 0.3 V a side, and the block testbenches at the
-corner crossings give 59.25 dB at ff_hot_low_supply and 59.41 dB at ss_hot_rc_low, outside CI (doc/crossings.md),
-all from `signoff sim` on the schematic. The finite-gain line of the budget is recomputed below at 59 dB, the
-row's limit, and at 59.25 dB for the crossings.
+corner crossings give 59.24 dB at ff_hot_low_supply and 59.41 dB at ss_hot_rc_low, outside CI (doc/crossings.md,
+commit 19b85fb), all on the schematic. The finite-gain line of the budget is recomputed below at 59 dB, the row's
+limit, and at 59.25 dB for the crossings.
 
 ## How the figures are made
 

@@ -26,7 +26,7 @@ length, so L above 1 um gained nothing (61.2 dB at ss_hot with W = 48, L = 1.5 u
 L = 1.0 um).
 
 The OTA keeps a cascode of W = 36, L = 0.6 um (6 fingers of 6 um). It raises the folding node and gives the
-sinks more headroom at low resistors. Its lowest gain is 59.25 dB at ff_hot_low_supply and 59.41 dB at
+sinks more headroom at low resistors. Its lowest gain is 59.24 dB at ff_hot_low_supply and 59.41 dB at
 ss_hot_rc_low, so the ota_gain row's 59 dB holds at every crossing, and the differential phase margin stays at
 62.9 deg or more. At ss_cold and ss_hot the sinks and the NMOS cascode keep at least 112 mV above their
 saturation voltage over 0.3 V a side (92 mV before), and the PMOS cascode keeps its 77 mV. Reaching 61 dB needs a vbnc that does not move with the resistor corner, or a gain-boosted
