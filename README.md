@@ -69,8 +69,9 @@ Since that run the OTA's NMOS cascode is wider and its cmfb devices have the fin
 replica (doc/datasheet.md, Performance, gives the rows rerun on them). A block testbench of biquad_lq's two
 OTAs with their CMFBs (benches/blocks/cmfb.sp) holds their output common mode to within 10 mV of vcmo 2 us
 after a 100 mV step (cmfb_common_mode, own row), and the CMFB fault now patches the CMFB cell and biquad_hq's
-drawn CMFB switches alike and is caught there. That bench takes about 70 s a corner, against about 6 minutes
-for each start-up run that caught the fault before.
+drawn CMFB switches alike and is caught there. That bench took 74 s at tt and 106 s at ss_hot, its slowest
+corner, on this session's shared machine (run logs of commit 250debc), against about 6 minutes for each
+start-up run that caught the fault before.
 
 ![Response](doc/response.png)
 
