@@ -10,7 +10,7 @@ conductance rises from 4 uS at the centre to 7 to 9 uS at the bottom. At ss_hot_
 
 Three sizings were tried on variants of commit d63169e, each with the drawn OTA of biquad_hq given the same
 sizes in a scratch copy, so that the filter benches could run. The gains are from the ota testbench's deck run by
-ngspice directly, without the sign-off's start-up file (it agreed with `signoff sim` within 0.05 dB wherever both
+ngspice directly, without the sign-off's start-up file (it agreed with `signoff sim` within 0.07 dB wherever both
 were run), and the other figures from `signoff sim`, all on the schematic.
 
 | Attempt | Lowest gain, four corners and two crossings | What failed |
