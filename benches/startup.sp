@@ -10,13 +10,19 @@ Vsn src_n vss pwl(0 0 1u {vdd/2})
 .control
 set num_threads=1
 
+* keep ngspice's default trtol of 7, as in every deck without the register
+* Any XSPICE instance makes ngspice lower trtol to 1 for the whole circuit, which took 3.4 times the time
+* points at the clock edges (design-failure note on the start-up run's time step).
+set xtrtol=7
+
 * build the register for d_cosim, in the run folder
 shell iverilog -g2012 -o trim_reg.vvp $ROOT/rtl/trim_reg.sv
 
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd) v(xdut.vcmo) v(xdut.s1_p) v(xdut.s1_n) v(xdut.xhq.o1_p) v(xdut.xhq.o1_n)
 + v(xdut.hq_p) v(xdut.hq_n) v(xdut.xlq.o1_p) v(xdut.xlq.o1_n) v(outp) v(outn)
 + v(xdut.vbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(xdut.vbt) v(xdut.vbcm)
-tran 100n 8.05u 50n 10n
+* end 1 us past the 5 us limit, so that a settle time up to the limit is seen to hold
+tran 100n 6.05u 50n 10n
 
 * judge at the falling clk edges, where the ADC samples, not on the switching edges
 linearize
@@ -62,8 +68,8 @@ if final < 1
   echo "settle_us = $&settle_us"
 else
   * report the run length, a lower bound, when the window is still open at the end
-  echo "startup did not settle within the run: window $&final at 8.05 us"
-  echo "settle_us = 8"
+  echo "startup did not settle within the run: window $&final at 6.05 us"
+  echo "settle_us = 6.05"
 end
 .endc
 .end
