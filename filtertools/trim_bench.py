@@ -1,8 +1,9 @@
 """Tester offset trim on the transistor-level filter
 
 A trim sample searches, holds and spans the code at 27 C and 1.8 V, then holds the chosen code at each end of
-temperature, 1.62 V and then 1.98 V, each end after a reset, in one ngspice process with ideal code sources
-on the DAC, so that every run sees one mismatch draw.
+temperature, 1.62 V and then 1.98 V, each end after a reset and from the integrator state that the 27 C part
+held with the chosen code, in one ngspice process with ideal code sources on the DAC, so that every run sees
+one mismatch draw.
 
 With --register the trim register runs in Icarus (d_cosim) and drives the DAC: the tester writes each code
 through sclk, sdi and sle, and at each end the register reloads the chosen code from nv_code and nv_valid
@@ -16,6 +17,7 @@ long and runs outside the sign-off (design-failure note on the register under d_
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -31,7 +33,8 @@ CLOCK_PERIOD = 100e-9
 SAMPLE_PHASE = 50e-9
 # from the quiescent start (benches/quiescent.sp), read over one period of the high-Q ring
 SETTLE = 8e-6
-END_SETTLE = 7e-6
+# each end starts from the 27 C part's own state (design-failure note on the ends of temperature)
+END_SETTLE = 5e-6
 STEP_SETTLE = 3e-6
 # a full-code step rings biquad_lq's pole; its settled value comes from a fit of the offset and one decaying
 # mode to the samples from SPAN_SKIP after the step (filtertools.modefit), which in trim samples 1 and 2 read
@@ -60,16 +63,19 @@ DECK = """trim: input shorted, offset searched by the tester's successive approx
 .include {root}/benches/sections.sp
 .include {root}/benches/fixture.sp
 .include {root}/benches/{codes}
-.include {root}/benches/quiescent.sp
+{initial}
 
 Vdd vdd vss {{vdd}}
 
 * input shorted at mid-supply
 Vsp src_p vss {{vdd/2}}
 Vsn src_n vss {{vdd/2}}
-.save v(outp) v(outn) v(xdut.vcmo) v(xdut.vcmi) v(xdut.vbcm) {saved}
+.save v(outp) v(outn) v(xdut.vcmo) v(xdut.vcmi) v(xdut.vbcm) {state} {saved}
 .end
 """
+QUIESCENT = ROOT / "benches" / "quiescent.sp"
+# the references of the quiescent start, read at its corner and sample
+REFERENCES = ("vcmo", "vcmi", "vbcm")
 # the register's deck, and the deck with ideal code sources, which runs the whole sample without --register and
 # gives the quiescent starts in either mode
 REGISTER = ("trim_register.sp", "trim_register_tester.sp", "v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)")
@@ -87,6 +93,10 @@ class Filter:
     def __init__(self, deck, register):
         self.spice = Spice()
         self.spice.load(deck)
+        # keep ngspice's default trtol with the register's XSPICE instances (design-failure note on the
+        # start-up run's time step); without them the variable has no effect
+        self.spice.command("set xtrtol=7")
+        self.nodes = initial_nodes()
         self.register = register
         self.supply = None
         self.code = 0
@@ -102,12 +112,16 @@ class Filter:
         self.spice.command("op")
         return [float(self.spice.vector(f"v(xdut.{node})")[0]) for node in ("vcmo", "vcmi", "vbcm")]
 
-    def start(self, temperature, supply, references, stored=None, settle=SETTLE):
+    def start(self, temperature, supply, references, stored=None, settle=SETTLE, state=None):
         """One run from the quiescent filter: references from Filter.quiescent, stored the code that storage
-        offers the register (None for nv_valid low, which leaves code 0). The only reset comes before the run."""
+        offers the register (None for nv_valid low, which leaves code 0), state the distance of each node of
+        the quiescent start from its reference, from Filter.state (None for none). The only reset comes
+        before the run."""
         self.spice.command(f"alterparam vdd = {supply}")
         for param, value in zip(("ic_vcmo", "ic_vcmi", "ic_vbcm"), references):
             self.spice.command(f"alterparam {param} = {value:.6f}")
+        for index, value in enumerate(state or [0.0] * len(self.nodes)):
+            self.spice.command(f"alterparam ic_state{index} = {value:.9f}")
         if stored is not None and self.register:
             self.spice.command("alterparam nv_valid = 1")
             for name, bit in zip(("nv4", "nv3", "nv2", "nv1", "nv0"), code_bits(stored)):
@@ -126,6 +140,13 @@ class Filter:
             raise SpiceError(f"asked for {temperature} C, ngspice ran at {used} C")
         progress(f"run at {used:g} C and {supply:g} V, {self.holder()} {self.held_code():+d}")
         return self.offset(RING_PERIODS)
+
+    def state(self):
+        """Distance of every node that the quiescent start sets from its reference, at the end of the run so
+        far, for a later start from the same state."""
+        self.record()
+        ends = {name: self.spice.vector(f"v(xdut.{name})")[-1] for name in REFERENCES}
+        return [float(self.spice.vector(f"v({node})")[-1] - ends[reference]) for node, reference in self.nodes]
 
     def holder(self):
         return "register holds" if self.register else "code sources hold"
@@ -242,10 +263,32 @@ def fitted_offset(time, output, start):
     return offset
 
 
+def initial_nodes(text=None):
+    """The nodes of the quiescent start (benches/quiescent.sp) with the reference that each starts at."""
+    text = QUIESCENT.read_text() if text is None else text
+    nodes = re.findall(r"v\(([\w.]+)\)\s*=\s*\{ic_(\w+)\}", "\n".join(
+        line for line in text.splitlines() if line.lower().startswith(".ic")))
+    if not nodes or any(reference not in REFERENCES for _, reference in nodes):
+        raise SpiceError(f"the quiescent start sets {nodes}, not nodes at {', '.join(REFERENCES)}")
+    return nodes
+
+
+def initial_lines():
+    """The quiescent start, with each node's distance from its reference as a parameter of its own."""
+    text = QUIESCENT.read_text()
+    nodes = initial_nodes(text)
+    lines = [line for line in text.splitlines() if line.lower().startswith(".param")]
+    lines.append(".param " + " ".join(f"ic_state{index} = 0" for index in range(len(nodes))))
+    lines += [f".ic v({node})={{ic_{reference} + ic_state{index}}}" for index, (node, reference) in enumerate(nodes)]
+    return "\n".join(lines)
+
+
 def write_deck(folder, header, netlist, kind):
     name, codes, saved = kind
     path = (Path(folder) / name).resolve()
-    path.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, codes=codes, saved=saved))
+    state = " ".join(f"v({node})" for node, _ in initial_nodes())
+    path.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, codes=codes, saved=saved,
+                                initial=initial_lines(), state=state))
     return path
 
 
@@ -283,12 +326,15 @@ def part(job, circuit=None):
         # hold the chosen code at 27 C, one more step where the last probe was another code
         last_code, last_offset = result.steps[-1]
         held = circuit.step(code) if last_code != code else last_offset
+        state = circuit.state()
         up, down = span(circuit, untrimmed)
-        return {"untrimmed": untrimmed, "code": code, "held": held, "up": up, "down": down}
+        return {"untrimmed": untrimmed, "code": code, "held": held, "up": up, "down": down, "state": state}
 
-    # an end of temperature: storage offers the chosen code, which the register loads after its reset
+    # an end of temperature from the 27 C part's state: storage offers the chosen code, which the register
+    # loads after its reset
     code = job["code"]
-    low = circuit.start(job["temperature"], LOW_SUPPLY, job["references"], stored=code, settle=END_SETTLE)
+    low = circuit.start(job["temperature"], LOW_SUPPLY, job["references"], stored=code, settle=END_SETTLE,
+                        state=job["state"])
     low_code = circuit.held_code()
     high = circuit.move_supply(HIGH_SUPPLY)
     return {"low": low, "high": high, "codes": [low_code, circuit.held_code()]}
@@ -367,7 +413,7 @@ def main(argv=None):
         code = search["code"]
         held = [(TRIM_TEMPERATURE, TRIM_SUPPLY, code, search["held"])]
         for end in END_TEMPERATURES:
-            found = run({"part": "end", "temperature": end, "code": code,
+            found = run({"part": "end", "temperature": end, "code": code, "state": search["state"],
                          "references": ideal.quiescent(end, LOW_SUPPLY)})
             held.append((end, LOW_SUPPLY, found["codes"][0], found["low"]))
             held.append((end, HIGH_SUPPLY, found["codes"][1], found["high"]))

@@ -65,3 +65,21 @@ def test_fitted_offset_reads_through_a_ring():
     output = 18e-3 + ring
     assert abs(window_mean(time, output) - 18e-3) > 1e-5
     assert fitted_offset(time, output, 0.2e-6) == pytest.approx(18e-3, abs=1e-6)
+
+
+def test_every_node_of_the_quiescent_start_gets_its_own_state():
+    from filtertools.trim_bench import initial_lines, initial_nodes
+    nodes = initial_nodes()
+    print(f"{len(nodes)} nodes in the quiescent start")
+    assert ("outp", "vcmo") in nodes and ("xdut.xhq.cmfb1", "vbcm") in nodes and ("xdut.xs1.vg_n", "vcmi") in nodes
+    lines = initial_lines().splitlines()
+    assert ".ic v(outn)={ic_vcmo + ic_state9}" in lines
+    assert sum(line.startswith(".ic") for line in lines) == len(nodes) == len({node for node, _ in nodes})
+
+
+def test_quiescent_start_without_nodes_fails():
+    from filtertools.trim_bench import initial_nodes
+    with pytest.raises(SpiceError):
+        initial_nodes("* no initial conditions\n.param ic_vcmo = 0.9\n")
+    with pytest.raises(SpiceError):
+        initial_nodes(".ic v(outp)={ic_vdd}\n")
