@@ -9,9 +9,9 @@ With --register the trim register runs in Icarus (d_cosim) and drives the DAC: t
 through sclk, sdi and sle, and at each end the register reloads the chosen code from nv_code and nv_valid
 after its reset, as in the product. d_cosim runs Icarus once a process, so each part (27 C, and each end) runs
 in an ngspice process of its own on one deck with one seed, and so one mismatch draw; the quiescent starts
-still come from the ideal sources' deck in the bench's process. Any XSPICE instance in the circuit makes
-ngspice take about three times the time points at the clock edges, so this mode takes about 3.5 times as
-long and runs outside the sign-off (design-failure note on the register under d_cosim).
+still come from the ideal sources' deck in the bench's process. With trtol kept at 7 this mode takes about
+1.3 times as long as the ideal sources, and it runs outside the sign-off (design-failure notes on the register
+under d_cosim and on the start-up run's time step).
 """
 
 import argparse
@@ -366,7 +366,7 @@ def main(argv=None):
     parser.add_argument("--span", action="store_true", help="measure the trim span at the corner instead of trimming")
     parser.add_argument("--register", action="store_true",
                         help="drive the DAC through the trim register in Icarus, one ngspice process a part "
-                             "(about 3.5 times the run time; see the design-failure note on the register under "
+                             "(about 1.3 times the run time; see the design-failure note on the register under "
                              "d_cosim)")
     parser.add_argument("--part", help=argparse.SUPPRESS)
     arguments = parser.parse_args(argv)

@@ -121,9 +121,10 @@ magnitude bits from 8 down to 1, keeping each one unless the offset changes sign
 of magnitudes M and M + 1. The code is then held. `filtertools/trim_search.py` is that procedure, and the trim
 bench runs it on the transistor-level filter, with ideal code sources on the DAC's pins in the sign-off.
 `make trim-register` runs the same bench with the trim register in Icarus driving the DAC, the tester writing
-each code through sclk, sdi and sle and the register reloading the code from nv_code after each reset; it takes
-about 3.5 times as long, so it runs outside the sign-off (design-failure note on the trim register under
-d_cosim).
+each code through sclk, sdi and sle and the register reloading the code from nv_code after each reset. It runs
+outside the sign-off (design-failure note on the trim register under d_cosim). With ngspice's trtol kept at 7
+under the register it takes about 1.3 times as long as the ideal code sources (trim_span at tt, 134 s of CPU
+against 105 s, reading +31.040 and -31.045 mV against +31.048 and -31.013 mV).
 
 ## Verification
 
@@ -189,6 +190,13 @@ because the fit cannot part biquad_hq's ring from the 5th and 6th harmonics, and
 settling times. The cut that would close the sum lies in the time step at the clock edges, not in the benches:
 the sign-off simulates about 1000 us of the whole filter and of biquad_hq alone (faults included), which at the
 planned 7.1 s a microsecond would take about 120 minutes, beside some 30 minutes of AC, block and flow runs.
+
+Two cuts since then bring the whole filter's simulated time from 1071 to 904 us, 15.6% (Simulated time of the
+sign-off). The start-up deck keeps ngspice's default trtol of 7 under the register's XSPICE instances, which had
+lowered it to 1 for the whole circuit and taken 3.4 times the time points, and it ends at 6.05 us. Each end of
+temperature of the trim sample starts from the 27 C part's own state and settles 5 us. The psrr record and the
+stability bench's operating points are unchanged, for the reasons in their design-failure notes (ripple
+envelope, stability bench's operating points).
 
 ## Layout
 

@@ -171,8 +171,8 @@ signoff/pending lists what stays open, and CI prints it:
 
 - The sign-off's trim bench drives the DAC from ideal code sources. d_cosim runs Icarus once an ngspice
   process, and the trim bench can run each part of a sample in a process of its own with the register driving
-  the DAC (`make trim-register`), but any XSPICE instance makes ngspice take about three times the time points
-  at the clock edges, so that mode runs outside the sign-off; it was run for the span at tt only. The register's
+  the DAC (`make trim-register`). That mode runs outside the sign-off, and with ngspice's trtol kept at 7 under
+  the register it takes about 1.3 times as long as the ideal code sources; it was run for the span at tt only. The register's
   reload after reset is checked in Icarus alone, and the start-up bench drives the DAC through the register.
 - Outside CI, the OTA's gain falls to 57.9 to 58.6 dB at two corner crossings (below its own 59 dB row), and
   the clock phases' edges reach 1.1 to 1.55 ns at three crossings against the plan's 1 ns (doc/crossings.md).

@@ -24,7 +24,8 @@ differs from it by at most 3 pV.
 Fix: the start-up deck sets xtrtol to 7, the tolerance that every other deck of the sign-off runs with, and
 ends at 6.05 us in place of 8.05 us, 1 us past the 5 us limit, so that a settle time up to the limit is seen to
 hold. A run that has not settled at its end prints its length, 6.05 us, which fails the row as before. The
-trim bench sets the same variable, so that its register mode runs at the rate of the ideal code sources.
+trim bench sets the same variable, and its register mode's trim_span at tt then took 134 s of CPU against 105 s
+with ideal code sources, where it had taken 563 s against 160 s.
 
 The whole start-up deck at tt, run to 8.05 us with rusage in plain ngspice (scratch copies of the bench's deck
 of this change, with and without the variable):
@@ -38,7 +39,8 @@ The passband-like 2 us deck above takes 125 time points a clock period (94 accep
 back at the rate of the decks without the register.
 
 The sign-off's start-up bench at its four corners (`signoff sim signoff/filter.toml startup`, commit d63169e
-against this change). CPU is each ngspice process's own user and system time.
+against this change, the four corners of each one after the other under the same load, and one more pair at tt
+started together). CPU is each ngspice process's own user and system time.
 
 | Corner | settle_us, d63169e | settle_us, this change | Moved | register_code | CPU, d63169e | CPU, this change |
 |---|---|---|---|---|---|---|
@@ -46,6 +48,7 @@ against this change). CPU is each ngspice process's own user and system time.
 | ss_hot | 2.692 | 2.779 | +0.088 us | +5, +5 | 198 s | 57 s |
 | ss_cold | 2.945 | 2.966 | +0.020 us | +5, +5 | 172 s | 62 s |
 | ff_cold | 2.202 | 2.485 | +0.283 us | +5, +5 | 153 s | 103 s |
+| tt, a second pair side by side | 2.263 | 1.921 | -0.342 us | +5, +5 | 216 s | 60 s |
 
 The run length does not move the figure: the same deck run to 8.05 us gives 1.92141 us at tt, as at 6.05 us.
 The tolerance does. The settle time is the last time the worst output common mode leaves its 20 mV window, and

@@ -59,3 +59,8 @@ differ from those with ideal code sources by more than the time steps explain at
 Either the register's deck does not draw quite the same mismatch as the ideal sources' deck, or the time steps
 move the offset that much in a sample; this was not looked into further. Within one mode every part loads one
 deck, so the search and the ends of a sample share their draw either way.
+
+The extra time points came from ngspice lowering trtol to 1 whenever the circuit holds an XSPICE instance
+(design-failure note on the start-up run's time step). The trim bench now sets xtrtol to 7, and the register's
+trim_span at tt took 134 s of CPU against 105 s with ideal code sources, one after the other on the working
+tree after commit 39025be, reading +31.040 and -31.045 mV against +31.048 and -31.013 mV.
