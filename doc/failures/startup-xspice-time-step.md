@@ -7,7 +7,7 @@ under d_cosim note). The bridges' 1 ns edges and their events are not the cause.
 the log of every such run: "Reducing trtol to 1 for xspice 'A' devices". When a circuit holds any XSPICE
 instance, ngspice lowers the truncation-error tolerance trtol from its default of 7 to 1 for the whole circuit,
 unless the variable xtrtol is set. The filter's time step at the clock edges is set by truncation error, so every
-step there shrank, by about the square root of 7 for the trapezoidal rule.
+step there shrank, about 5.5 times (median 0.042 ns against 0.232 ns within 10 ns after a clock edge).
 
 Runs, 2 us from the quiescent filter at tt with the input at its common mode and ideal code sources, one
 after the other in plain ngspice on the netlists of commit d63169e (scratch decks):
@@ -53,7 +53,7 @@ started together). CPU is each ngspice process's own user and system time.
 The run length does not move the figure: the same deck run to 8.05 us gives 1.92141 us at tt, as at 6.05 us.
 The tolerance does. The settle time is the last time the worst output common mode leaves its 20 mV window, and
 at tt that error falls through 20 mV at about 10 mV a microsecond, so a small change of the error moves the
-crossing a long way. The common mode that one OTA settles to is itself 2.2 mV apart between the two tolerances
-(10.57 mV against 8.34 mV from vcmo at 8.05 us). Every other deck of the filter runs at trtol 7, so their
+crossing a long way. The worst common-mode error that the run settles to is itself 2.2 mV apart between the two
+tolerances (10.57 mV against 8.34 mV from vcmo at 8.05 us). Every other deck of the filter runs at trtol 7, so their
 common modes and charge-injection offsets carry the same numerical error. The row keeps at least 2 us of
 margin at every corner with either tolerance.
