@@ -28,7 +28,8 @@ worst), and that record saves nothing. The onset is not what limits the record. 
 deck reads within 0.17 dB of the abrupt ripple, yet one-period records 1 us apart in the same run spread over
 as much as 2.65 dB (sample 5). The output is not periodic with the ripple: in samples 1 to 3 the output at one
 ripple phase differs between consecutive ripple periods by 35 to 172 uV rms, against an output ripple of 160 to
-220 uV peak, and that difference does not decay between 12 and 30 us. What drives it was not found.
+220 uV peak, and what a fit of the ripple and its first nine harmonics leaves keeps its size from 12 to 30 us.
+What drives it was not found.
 
 The psrr deck keeps its abrupt ripple and its record from 12.05 us in a 22.1 us run. A record that starts earlier
 reads up to 2.6 dB from the sign-off's figure (sample 8 from 8.05 us), and 9.4 dB from 6.05 us (sample 7).
