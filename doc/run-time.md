@@ -47,8 +47,8 @@ CPU, each process's own user and system time, on this session's 8-core machine s
 | trim, samples 1 and 2 (52 and 49 us against 48 and 45 us) | 505, 465 s | 489, 441 s | side by side, each sample's pair started within a minute |
 | trim_span at tt on this branch, register in Icarus (first column) against ideal code sources | 134 s | 105 s | one after the other |
 
-The trim samples save 3 to 5% of their CPU against 8% of their simulated time, because each end still runs
-its operating points and its first steps after the reset. The figures come from `signoff sim
+The trim samples save 3 to 5% of their CPU against 8% of their simulated time. What a sample spends apart
+from its transient steps (its operating points and the deck's loading) was not measured. The figures come from `signoff sim
 signoff/filter.toml BENCH` on a copy of commit d63169e and on the working tree with the changes, every filter
 row with biquad_hq from its extracted layout. CPU varies by about a quarter with the load on the machine, so
 only runs started together compare closely.
