@@ -8,9 +8,8 @@ With --register the trim register runs in Icarus (d_cosim) and drives the DAC: t
 through sclk, sdi and sle, and at each end the register reloads the chosen code from nv_code and nv_valid
 after its reset, as in the product. d_cosim runs Icarus once a process, so each part (27 C, and each end) runs
 in an ngspice process of its own on one deck with one seed, and so one mismatch draw; the quiescent starts
-still come from the ideal sources' deck in the bench's process. Any XSPICE instance in the circuit makes
-ngspice take about three times the time points at the clock edges, so this mode takes about 3.5 times as
-long and runs outside the sign-off (design-failure note on the register under d_cosim).
+still come from the ideal sources' deck in the bench's process. ngspice lowers trtol to 1 under any XSPICE
+instance, so every deck keeps it at 7 (design-failure note on the start-up run's time step).
 """
 
 import argparse
@@ -87,6 +86,8 @@ class Filter:
     def __init__(self, deck, register):
         self.spice = Spice()
         self.spice.load(deck)
+        # keep ngspice's default trtol with the register's XSPICE instances
+        self.spice.command("set xtrtol=7")
         self.register = register
         self.supply = None
         self.code = 0
