@@ -199,11 +199,11 @@ settling times. The cut that would close the sum lies in the time step at the cl
 the sign-off simulates about 1000 us of the whole filter and of biquad_hq alone (faults included), which at the
 planned 7.1 s a microsecond would take about 120 minutes, beside some 30 minutes of AC, block and flow runs.
 
-Two cuts since then bring the whole filter's simulated time from 1071 to 904 us, 15.6% (Simulated time of the
-sign-off). The start-up deck keeps ngspice's default trtol of 7 under the register's XSPICE instances, which had
-lowered it to 1 for the whole circuit and taken 3.4 times the time points, and it ends at 6.05 us. Each end of
-temperature of the trim sample starts from the 27 C part's own state and settles 5 us. The psrr record and the
-stability bench's operating points are unchanged, for the reasons in their design-failure notes (ripple
+One cut since then, with the CMFB fault moved to its own bench, brings the whole filter's simulated time from
+1071 to 936 us, 12.6% (Simulated time of the sign-off). The start-up deck keeps ngspice's default trtol of 7
+under the register's XSPICE instances, which had lowered it to 1 for the whole circuit and taken 3.4 times the
+time points, and it ends at 6.05 us. The trim ends, the psrr record and the stability bench's operating points
+are unchanged, for the reasons in their design-failure notes (ends of temperature from the 27 C state, ripple
 envelope, stability bench's operating points).
 
 ## Layout

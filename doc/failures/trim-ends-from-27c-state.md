@@ -67,3 +67,8 @@ trim_span runs no end of temperature and does not move. Other settles were tried
 0.22 mV, so 5 us is the point where both samples read closest, not a bound. A fit of the offset and one
 decaying mode to the record after the start read up to 0.11 mV off the settled offset even over 12 us of
 record (sample 2 at 125 C), so the reads keep the 19-period mean.
+
+The change was not taken. A cut may move an offset by at most 0.1 mV against the bench as it stood, and the
+1.62 V reads moved by up to 0.28 mV, so the trim bench keeps its 7 us ends from the quiescent filter. Its reads at
+1.62 V stay up to 0.47 mV from the settled offset, which the offset budget's 5 mV window absorbs. The runs above
+were made on branch work after commit d63169e (commit 4570596) and are kept here as the record of the attempt.
