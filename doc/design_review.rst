@@ -261,3 +261,49 @@ Cases from the drawn block and the CI budget
      - Every sample's step is held within 1.75 to 2.3 mV, so that 15 steps span at least 25 mV and half a step
        keeps the quantisation term of the offset budget within 1.15 mV.
      - trim_step, trim_span_positive_samples and trim_span_negative_samples in the mismatch run
+
+Cases from the sign-off's time and the rest of the signal path
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The CMFB fault patched the Xcmfb2 line of biquad_lq's schematic. Once biquad_lq is drawn and listed
+       with its layout, the sign-off simulates its extraction, the patched copy simulates the same circuit as
+       the clean one, and the fault is no longer caught. Aiming it at ota_settling would save nothing.
+     - fails CI the day biquad_lq is drawn
+     - A 2 us bench of biquad_lq's two OTAs with their CMFBs in their real load (benches/blocks/cmfb.sp) prints
+       the output common-mode error after a 100 mV common-mode step, held at 10 mV by a row of the project's
+       own. The fault now swaps vcmo and vbcm on the refresh switches of the CMFB cell and of the OTA cell's
+       layout alike, so LVS still matches.
+     - cmfb_common_mode at every corner, and the CMFB fault's entry in signoff/filter.toml
+   * - Taking d_cosim out of the start-up bench to cut its cost would drop startup_register_code and the only
+       sign-off run in which the register drives the DAC.
+     - drops a row and the logic that acts during the run
+     - The register stays. The cost came from ngspice lowering trtol from 7 to 1 for the whole circuit whenever
+       an XSPICE instance is present. The deck sets xtrtol to 7, the tolerance of every other deck, and ends at
+       6.05 us (design-failure note on the start-up run's time step).
+     - startup and startup_register_code at every corner
+   * - A 1.6 us settle of the trim probes leaves 0.4 mV on a one-code read and 3 mV on the first probe, because
+       biquad_lq's pole decays with 0.88 us, so a probe near zero can take the wrong bit.
+     - loses margin on offset_trimmed
+     - The 27 C steps keep 3 us. Starting the ends of temperature from the 27 C state was tried and not taken,
+       because it moved the 1.62 V reads by up to 0.28 mV (design-failure note on the ends of temperature).
+     - offset_trimmed in the mismatch run, trim_step
+   * - A THD record from the quiescent filter with a tone envelope repeats two recorded failures: records from
+       12 to 19 us read 2 to 4 dB off the long record.
+     - a cut that moves THD
+     - The thd bench keeps its 35 us.
+     - thd at every corner
+   * - Run-minutes summed from wall times overstate the CPU, and two cores do not close with both sections
+       drawn.
+     - CI on a two-core machine
+     - CPU is measured as the user and system time of .ci/run from GNU time, with each configuration's own
+       figure printed by CI. The whole filter's simulated time was cut from 1071 to 936 us, 12.6% against the
+       20% planned (doc/run-time.md). A slower two-core machine stays a recorded risk.
+     - the README's run-time table from a named clean-clone run, and cpu-budget in signoff/pending
