@@ -141,7 +141,7 @@ class Filter:
         """Signed code on the register's outputs, as the DAC reads it, or the one the ideal sources hold."""
         if not self.register:
             return self.code
-        high = [self.spice.vector(f"v(trim{bit})")[-1] > self.supply / 2 for bit in (4, 3, 2, 1, 0)]
+        high = [bool(self.spice.vector(f"v(trim{bit})")[-1] > self.supply / 2) for bit in (4, 3, 2, 1, 0)]
         magnitude = 8 * high[1] + 4 * high[2] + 2 * high[3] + high[4]
         return -magnitude if high[0] else magnitude
 
@@ -321,7 +321,7 @@ def main(argv=None):
     parser.add_argument("--span", action="store_true", help="measure the trim span at the corner instead of trimming")
     parser.add_argument("--register", action="store_true",
                         help="drive the DAC through the trim register in Icarus, one ngspice process a part "
-                             "(about 3.5 times the run time; see the design-failure note on the register under "
+                             "(about 1.3 times the run time; see the design-failure note on the register under "
                              "d_cosim)")
     parser.add_argument("--part", help=argparse.SUPPRESS)
     arguments = parser.parse_args(argv)

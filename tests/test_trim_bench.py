@@ -1,8 +1,11 @@
 """Offset window of the trim bench"""
 
+import json
+
 import numpy as np
 import pytest
 
+from filtertools import trim_bench
 from filtertools.spice_shared import SpiceError
 from filtertools.trim_bench import CLOCK_PERIOD, RING_PERIODS, SAMPLE_PHASE, WINDOW_PERIODS, window_mean
 
@@ -65,3 +68,23 @@ def test_fitted_offset_reads_through_a_ring():
     output = 18e-3 + ring
     assert abs(window_mean(time, output) - 18e-3) > 1e-5
     assert fitted_offset(time, output, 0.2e-6) == pytest.approx(18e-3, abs=1e-6)
+
+
+class FakeSpice:
+    def __init__(self, levels):
+        self.levels = levels
+
+    def vector(self, name):
+        return np.array([0.0, self.levels[name]])
+
+
+@pytest.mark.parametrize("levels, code", [
+    ({"v(trim4)": 1.8, "v(trim3)": 0.0, "v(trim2)": 1.8, "v(trim1)": 0.0, "v(trim0)": 1.8}, -5),
+    ({"v(trim4)": 0.0, "v(trim3)": 1.8, "v(trim2)": 0.0, "v(trim1)": 1.8, "v(trim0)": 0.0}, +10),
+])
+def test_register_code_is_read_as_a_plain_signed_integer(levels, code):
+    circuit = object.__new__(trim_bench.Filter)
+    circuit.register, circuit.supply, circuit.spice = True, 1.8, FakeSpice(levels)
+    held = circuit.held_code()
+    assert held == code
+    assert json.loads(json.dumps(held)) == code
