@@ -102,8 +102,8 @@ make test
 ```
 
 Both commands install the Python packages they need (requirements.txt). CI runs `.ci/run`, which calls
-`make test`, draws and extracts biquad_hq with `make extract`, then runs `signoff run` on each configuration in signoff/ and
-prints signoff/pending.
+`make test`, draws and extracts biquad_hq with `make extract`, then runs `signoff run` on the configurations in signoff/ side by side,
+the filter's on every core and biquad_hq's on two, each timed by GNU time, and prints signoff/pending.
 
 ## Ports
 
