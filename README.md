@@ -25,53 +25,50 @@ whose offset reaches the output.
 
 ## Results
 
-The figures below come from the CI run of a clean clone of commit 228df71 (`.ci/run` with an empty HOME on this
+The figures below come from the CI run of a clean clone of commit 43ba0f9 (`.ci/run` with an empty HOME on this
 session's machine, 2026-12-25). Both configurations ended with SIGNOFF PASS. Every row of the filter runs with
-biquad_hq from its extracted layout (capacitance, parallel fingers merged) and the other blocks from their
-schematics with estimated wire loads. The rows of the block testbenches (trim DAC, OTA, switch) run on schematics
-alone, and the logic and flow rows on the trim register. The worst value over the four corners is given, and over
-the 8 fixed-seed mismatch samples at tt where the row names samples.
+biquad_hq from its extracted layout (capacitance, parallel fingers merged), its two OTAs drawn as the OTA cell,
+and the other blocks from their schematics with estimated wire loads. The rows of the block testbenches (trim
+DAC, OTA, CMFB, switch) run on schematics alone, and the logic and flow rows on the trim register. The worst
+value over the four corners is given, and over the 8 fixed-seed mismatch samples at tt where the row names
+samples.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Passband gain at 125, 250, 375, 500 kHz, typical (function_tt) | -0.5 to 0.5 dB | -0.167 dB | tt | filter, biquad_hq extracted | met |
-| Passband gain at 125, 250, 375, 500 kHz (passband_gain) | -0.5 to 0.5 dB | -0.244 dB | ss_hot | filter, biquad_hq extracted | met |
-| Gain at 1.0 and 1.25 MHz (stopband_gain) | at most -44 dB | -51.40 dB | ff_cold | filter, biquad_hq extracted | met, and the -50 dB stretch |
+| Passband gain at 125, 250, 375, 500 kHz, typical (function_tt) | -0.5 to 0.5 dB | -0.166 dB | tt | filter, biquad_hq extracted | met |
+| Passband gain at 125, 250, 375, 500 kHz (passband_gain) | -0.5 to 0.5 dB | -0.229 dB | ss_hot | filter, biquad_hq extracted | met |
+| Gain at 1.0 and 1.25 MHz (stopband_gain) | at most -44 dB | -51.39 dB | ff_cold | filter, biquad_hq extracted | met, and the -50 dB stretch |
 | Gain at 1.75 and 2.375 MHz (stopband_extra, own row) | at most -44 dB | -50.18 dB | ff_cold | filter, biquad_hq extracted | met |
-| THD, 100 kHz at 0.8 Vpp differential (thd) | at most -60 dBc | -75.2 dBc | ss_cold | filter, biquad_hq extracted | met, and the -70 dBc stretch |
-| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | 1.41 mV | tt sample 1 | filter, biquad_hq extracted | met |
-| Offset before trim (offset_untrimmed) | reported, -25 to 25 mV | -10.7 mV | tt sample 1 | filter, biquad_hq extracted | reported |
-| Rejection of 100 kHz supply ripple (psrr) | at least 40 dB | 47.4 dB | tt sample 1 | filter, biquad_hq extracted | met |
-| Power at typical (power_tt) | at most 5 mW | 2.71 mW | tt | filter, biquad_hq extracted | met |
-| Differential phase margin, every OTA, both switch states (dm_phase_margin) | at least 60 deg | 65.4 deg | ss_cold | filter, biquad_hq extracted | met |
-| Common-mode phase margin, every OTA (cm_phase_margin) | at least 45 deg | 81.7 deg | ss_hot | filter, biquad_hq extracted | met |
-| Start-up from a 1 us supply ramp (startup) | at most 5 us | 2.95 us | ss_cold | filter, biquad_hq extracted, register in Icarus | met |
+| THD, 100 kHz at 0.8 Vpp differential (thd) | at most -60 dBc | -75.1 dBc | ss_cold | filter, biquad_hq extracted | met, and the -70 dBc stretch |
+| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | -2.52 mV | tt sample 6 | filter, biquad_hq extracted | met |
+| Offset before trim (offset_untrimmed) | reported, -25 to 25 mV | -8.49 mV | tt sample 1 | filter, biquad_hq extracted | reported |
+| Rejection of 100 kHz supply ripple (psrr) | at least 40 dB | 60.9 dB | tt sample 1 | filter, biquad_hq extracted | met |
+| Power at typical (power_tt) | at most 5 mW | 2.74 mW | tt | filter, biquad_hq extracted | met |
+| Differential phase margin, every OTA, both switch states (dm_phase_margin) | at least 60 deg | 63.6 deg | ss_cold | filter, biquad_hq extracted | met |
+| Common-mode phase margin, every OTA (cm_phase_margin) | at least 45 deg | 82.2 deg | ss_hot | filter, biquad_hq extracted | met |
+| Start-up from a 1 us supply ramp (startup) | at most 5 us | 2.31 us | ss_cold | filter, biquad_hq extracted, register in Icarus | met |
 | Code the register loads from storage in the start-up run (startup_register_code, own row) | exactly +5 | +5 | every corner | register in Icarus | met |
-| Model minus transistors at 500 kHz (model_agreement) | -0.2 to 0.2 dB | +0.072 dB | ss_cold | model against the filter, biquad_hq extracted | met |
+| Model minus transistors at 500 kHz (model_agreement) | -0.2 to 0.2 dB | +0.081 dB | ff_cold | model against the filter, biquad_hq extracted | met |
 | Trim register bench around the model (logic_bench, logic_reset) | no failure, no unknown bit | 0 and 0 | Icarus | register and model | met |
 | Trim register through the stock flow (flow_violations, flow_setup_slack, flow_hold_slack) | no violation, no negative slack | 0, +78.39 ns, +0.195 ns | slow and fast, 5% derate | routed register | met |
-| Trim step from the search (trim_step, own row) | 1.75 to 2.3 mV | 1.975 to 2.139 mV | tt samples | filter, biquad_hq extracted | met |
-| Trim span at code +15 and -15, every sample (own rows) | at least 25 mV each way | 29.1 and -30.1 mV | tt sample 1 | filter, biquad_hq extracted | met |
-| Trim span at code +15 and -15 (own rows) | at least 25 mV each way | 26.9 and -27.0 mV | ff_cold | filter, biquad_hq extracted | met |
+| Trim step from the search (trim_step, own row) | 1.75 to 2.3 mV | 1.968 to 2.134 mV | tt samples | filter, biquad_hq extracted | met |
+| Trim span at code +15 and -15, every sample (own rows) | at least 25 mV each way | 29.1 and -30.0 mV | tt sample 1 | filter, biquad_hq extracted | met |
+| Trim span at code +15 and -15 (own rows) | at least 25 mV each way | 26.9 and -26.9 mV | ff_cold | filter, biquad_hq extracted | met |
 | Smallest trim DAC step (trim_monotonic, own rows) | at least 0.5 LSB | 0.986 LSB, 0.960 LSB in the samples | ss_cold, tt sample 7 | trim DAC and bias | met |
-| OTA gain over 0.3 V a side (ota_gain, own row) | at least 59 dB | 59.78 dB | ss_hot | OTA and bias | met |
-| Output OTA settling 40 ns into phase 1 (ota_settling, own row) | at most 100 ppm | 38.0 ppm | ss_hot | biquad_lq and its load | met |
+| OTA gain over 0.3 V a side (ota_gain, own row) | at least 59 dB | 60.33 dB | ss_hot | OTA and bias | met |
+| Common mode of biquad_lq's two OTAs 2 us after a 100 mV step (cmfb_common_mode, own row) | at most 10 mV from vcmo | 9.22 mV | ss_cold | biquad_lq and its load | met |
+| Output OTA settling 40 ns into phase 1 (ota_settling, own row) | at most 100 ppm | 23.2 ppm | ss_hot | biquad_lq and its load | met |
 | Switch settling to vcmo (tg_settling, own row) | at most 1000 ppm | 134 ppm | ss_cold | one K5 branch | met |
-| biquad_hq alone against its charge model (hq_gain) | -0.2 to 0.2 dB | +0.090 dB | ff_cold | biquad_hq extracted (Magic's netlist) | met |
-| K6 to CA as extracted (k6_ratio, own row) | within 1% of 0.1998 | +0.37% | ff_cold | biquad_hq extracted (Magic's netlist) | met |
+| biquad_hq alone against its charge model (hq_gain) | -0.2 to 0.2 dB | +0.098 dB | ff_cold | biquad_hq extracted (Magic's netlist) | met |
+| K6 to CA as extracted (k6_ratio, own row) | within 1% of 0.1998 | +0.17% | ff_cold | biquad_hq extracted (Magic's netlist) | met |
+| Halves' coupling to the ripple nets as extracted (ripple_imbalance, own row) | at most 100 aF | 38.4 aF | tt | biquad_hq extracted (Magic's netlist) | met |
 
 biquad_hq is clean in DRC and matches its schematic in LVS in the same run, and the four planted faults were
-caught: the swapped CMFB references (startup), the OTA's cascodes at 0.15 um (ota_gain), the loaded flag that
-reset does not clear (logic_bench) and a switch phase in the layout (LVS). doc/model-fault.md shows that the OTA
-fault moves the model's figures. doc/datasheet.md collects the figures for the integrator.
-
-Since that run the OTA's NMOS cascode is wider and its cmfb devices have the finger width of the bias block's
-replica (doc/datasheet.md, Performance, gives the rows rerun on them). A block testbench of biquad_lq's two
-OTAs with their CMFBs (benches/blocks/cmfb.sp) holds their output common mode to within 10 mV of vcmo 2 us
-after a 100 mV step (cmfb_common_mode, own row), and the CMFB fault now patches the CMFB cell and biquad_hq's
-drawn CMFB switches alike and is caught there. That bench took 74 s at tt and 106 s at ss_hot, its slowest
-corner, on this session's shared machine (run logs of commit 250debc), against about 6 minutes for each
-start-up run that caught the fault before.
+caught: the CMFB's refresh switches with vcmo and vbcm swapped in the cell and in the OTA cell's layout
+(cmfb_common_mode), the OTA's cascodes at 0.15 um in the schematic and in the OTA cell's layout (ota_gain), the
+loaded flag that reset does not clear (logic_bench) and a switch phase in biquad_hq's layout (LVS).
+doc/model-fault.md shows that the OTA fault moves the model's figures. doc/datasheet.md collects the figures for
+the integrator.
 
 ![Response](doc/response.png)
 
@@ -155,56 +152,57 @@ CI, and writes doc/crossings.md.
 
 ### Run time
 
-Each run is one ngspice process on one thread. `.ci/run` signs off the two configurations one after the other,
-and each `signoff run` keeps about eight runs going at once on this machine's 8 cores. The figures below come
-from the clean-clone CI run of commit 228df71 on this session's machine, timed per run from its deck or command
-line to its log's last write (`python3 scripts/bench_times.py`). They are wall times of runs that shared the
-machine: in a separate check, eight copies of one 3 us filter deck at once took 1.25 times as long each as one
-alone (80 s against 64 s), so the sum reads about a quarter above the CPU time of the same runs one at a time.
+Each run is one ngspice process on one thread. `.ci/run` signs off the two configurations side by side, the
+filter's on every core and biquad_hq's on two, and times each `signoff run` with GNU time. The figures below
+come from two clean-clone runs of `.ci/run` with an empty HOME, one after the other on this session's 8-core
+machine, each timed whole by `env time -v`: commit 43ba0f9 and, for comparison, commit d63169e, which signed off
+the configurations one after the other.
 
-| Bench | Simulated | Runs | s at tt | Longest s (where) | Minutes |
-|---|---|---|---|---|---|
-| passband | 14 us, record from 6 us with the ring fitted out | 4 corners | 304 | 617 (ff_cold) | 27.0 |
-| stopband | 13 us, record from 5 us with the ring fitted out | 4 corners | 276 | 440 (ff_cold) | 21.9 |
-| thd | 35 us | 4 corners | 825 | 1538 (ff_cold) | 68.7 |
-| psrr | 22 us | 8 samples | 398 | 406 (sample 5) | 51.8 |
-| power | 5 us | tt | 132 | 132 | 2.2 |
-| startup, register in Icarus | 8 us | 4 corners | 419 | 497 (ff_cold) | 29.6 |
-| stability | AC, both switch states | 4 corners | 74 | 338 (ss_hot) | 15.5 |
-| trim | about 50 us | 8 samples | 938 | 984 (sample 7) | 123.8 |
-| trim_span | 13 us | 4 corners | 206 | 428 (ff_cold) | 18.1 |
-| model, block runs and an 8 us record | 8 us | 4 corners | 210 | 303 (ff_cold) | 15.3 |
-| logic, flow | Icarus, OpenROAD | 1 each | 3, 144 | 144 | 2.5 |
-| trim_dac, ota, ota_settling, tg | DC, AC and short transients | 18 | | 486 (ota_settling) | 10.4 |
-| hq_response (biquad_hq.toml) | biquad_hq alone, 13 us, record from 5 us with the ring fitted out | 4 corners | 178 | 342 (ff_cold) | 14.8 |
-| planted faults (startup, ota, logic) | | 9 | | 387 (startup at ff_cold) | 24.1 |
-| sum | | | | | 425.6 |
+| Clean-clone .ci/run | Wall time | CPU (user and system) | filter.toml | biquad_hq.toml |
+|---|---|---|---|---|
+| commit 43ba0f9 | 32.3 min | 215.5 min | 31.3 min, 203.4 CPU min | 8.1 min, 11.1 CPU min |
+| commit d63169e | 38.3 min | 212.3 min | one after the other | one after the other |
 
-The CI run took 73 minutes of wall time (03:32 to 04:45): the serial part before the sign-off (tool checks,
-Python packages, unit tests, layout and extraction) about 1.5 minutes, signoff/filter.toml 66 minutes and
-signoff/biquad_hq.toml 6 minutes. The CI run of commit fd54aa4 before it took 100 minutes and its runs added up
-to about 760 minutes, read with both configurations side by side and up to twelve runs on the eight cores.
+The wall time fell by 16% and the CPU rose by 1.5%. The start-up run and the CMFB fault's runs now cost a
+third of what they did, but the extracted biquad_hq with its OTA cells takes longer to simulate (hq_response at
+tt alone took 116.0 s of CPU against 108.8 s for commit d63169e's layout, the two run side by side on the idle
+machine). ngspice 45's rusage gives analysis and elapsed times from the wall clock (two runs pinned to one core
+each read 24.6 s against 12.4 s alone), so the time of each run below is read from its files, from its deck or
+command line to its log's last write (`python3 scripts/bench_times.py`). With at most ten runs on the eight
+cores these add up to 227.7 minutes, 6% above the CPU that GNU time gives.
 
-The sum is still far over the 180 CPU minutes and the 30 minutes of wall time that the plan allows, and the item
-stands in signoff/pending as cpu-budget. Most of the time goes into the clock edges, where ngspice takes about
-90 time points a clock period and some 4.8 Newton iterations a point, about 17 to 21 s of one core a simulated
-microsecond of the whole filter at tt run alone (the passband deck at tt took 245 s for 14.1 us), against the
-7.1 s that the plan assumed. Four attempts are recorded as design
-failures: a smooth tone envelope, looser simulator tolerances, a clock without breakpoints, and records that
-start before biquad_hq's ring has gone, with the ring fitted out (taken for passband, stopband, hq_response and
-the trim span; psrr from the quiescent filter with a shorter record). The stopband, psrr, passband, trim and
-model runs start from the quiescent filter (benches/quiescent.sp). The thd record keeps its 25 us of settling,
-because the fit cannot part biquad_hq's ring from the 5th and 6th harmonics, and the trim reads keep their
-settling times. The cut that would close the sum lies in the time step at the clock edges, not in the benches:
-the sign-off simulates about 1000 us of the whole filter and of biquad_hq alone (faults included), which at the
-planned 7.1 s a microsecond would take about 120 minutes, beside some 30 minutes of AC, block and flow runs.
+| Bench | Simulated | Runs | s at tt | Longest s (where) | Minutes, 43ba0f9 | Minutes, d63169e |
+|---|---|---|---|---|---|---|
+| passband | 14 us, record from 6 us with the ring fitted out | 4 corners | 161 | 263 (ff_cold) | 12.4 | 10.9 |
+| stopband | 13 us, record from 5 us with the ring fitted out | 4 corners | 172 | 238 (ff_cold) | 12.4 | 10.3 |
+| thd | 35 us | 4 corners | 471 | 835 (ff_cold) | 37.6 | 31.0 |
+| psrr | 22 us | 8 samples | 202 | 227 (sample 5) | 27.1 | 26.6 |
+| power | 5 us | tt | 59 | 59 | 1.0 | 0.8 |
+| startup, register in Icarus | 6 us (8 us before) | 4 corners | 59 | 97 (ff_cold) | 4.7 | 11.8 |
+| stability | AC, both switch states | 4 corners | 76 | 187 (ss_cold) | 9.0 | 6.2 |
+| trim | about 50 us | 8 samples | 556 | 569 (sample 3) | 72.2 | 63.6 |
+| trim_span | 13 us | 4 corners | 122 | 262 (ff_cold) | 11.3 | 11.4 |
+| model, block runs and an 8 us record | 8 us | 4 corners | 90 | 158 (ff_cold) | 7.6 | 7.2 |
+| cmfb, biquad_lq alone | 2 us | 4 corners | 87 | 99 (ss_hot) | 6.1 | |
+| logic, flow | Icarus, OpenROAD | 1 each | 2, 87 | 87 | 1.4 | 1.5 |
+| trim_dac, ota, ota_settling, tg | DC, AC and short transients | 18 | | 246 (ota_settling) | 5.8 | 6.3 |
+| hq_response (biquad_hq.toml) | biquad_hq alone, 13 us | 4 corners | 197 | 273 (ff_cold) | 13.4 | 8.1 |
+| planted faults | | 9 | | 75 (cmfb at ss_cold) | 5.7 | 15.0 (start-up at four corners) |
+| sum | | | | | 227.7 | 211.0 |
 
-One cut since then, with the CMFB fault moved to its own bench, brings the whole filter's simulated time from
-1071 to 936 us, 12.6% (Simulated time of the sign-off). The start-up deck keeps ngspice's default trtol of 7
-under the register's XSPICE instances, which had lowered it to 1 for the whole circuit and taken 3.4 times the
-time points, and it ends at 6.05 us. The trim ends, the psrr record and the stability bench's operating points
-are unchanged, for the reasons in their design-failure notes (ends of temperature from the 27 C state, ripple
-envelope, stability bench's operating points).
+The whole filter's simulated time, counted from the decks and benches with the start-up run at its cost a
+microsecond, fell from 1071 to 936 us, 12.6% (doc/run-time.md). The start-up deck keeps ngspice's default trtol
+of 7 under the register's XSPICE instances, which had lowered it to 1 for the whole circuit and taken 3.4 times
+the time points, and it ends at 6.05 us (design-failure note on the start-up run's time step). The CMFB fault
+runs a 2 us bench of biquad_lq alone in place of the whole filter's start-up. Three more cuts were tried and not
+taken: the trim ends from the 27 C state moved the 1.62 V offsets by up to 0.28 mV, a smooth envelope on the
+psrr ripple left records from 8 to 11 us up to 2.6 dB off, and the stability bench's operating points kept their
+cost under four continuation settings (design-failure notes on the ends of temperature, the ripple envelope and
+the stability bench's operating points). The thd record keeps its 35 us, because the fit cannot part
+biquad_hq's ring from the 5th and 6th harmonics.
+
+On two cores the same CPU would take at least 108 minutes of wall time, near CI's 120-minute limit, and more
+on a slower machine. This stands in signoff/pending as cpu-budget.
 
 ## Layout
 

@@ -60,48 +60,35 @@ a later tester write wins. Reset alone gives code 0. doc/trim_register.md gives 
 
 ## Performance
 
-Every row below is from the CI run of a clean clone of commit 228df71 (`.ci/run`, 2026-12-25), which ended with
+Every row below is from the CI run of a clean clone of commit 43ba0f9 (`.ci/run`, 2026-12-25), which ended with
 SIGNOFF PASS on both configurations. The worst value over the four corners is given, or over the 8 fixed-seed
 mismatch samples at tt where the row names samples. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C,
 resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
 
 | Parameter | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Passband gain at 125, 250, 375, 500 kHz, typical | -0.5 to 0.5 dB | -0.167 dB | tt | extracted |
-| Passband gain at 125, 250, 375, 500 kHz | -0.5 to 0.5 dB | -0.244 dB | ss_hot | extracted |
-| Gain at 1.0 and 1.25 MHz | at most -44 dB | -51.40 dB | ff_cold | extracted |
+| Passband gain at 125, 250, 375, 500 kHz, typical | -0.5 to 0.5 dB | -0.166 dB | tt | extracted |
+| Passband gain at 125, 250, 375, 500 kHz | -0.5 to 0.5 dB | -0.229 dB | ss_hot | extracted |
+| Gain at 1.0 and 1.25 MHz | at most -44 dB | -51.39 dB | ff_cold | extracted |
 | Gain at 1.75 and 2.375 MHz | at most -44 dB | -50.18 dB | ff_cold | extracted |
-| THD, 100 kHz at 0.8 Vpp differential output | at most -60 dBc | -75.2 dBc | ss_cold | extracted |
-| Output offset after trim, -40 to 125 C, 1.62 to 1.98 V | -5 to 5 mV | +1.41 mV | tt sample 1 | extracted |
-| Output offset before trim | reported | -10.7 mV | tt sample 1 | extracted |
-| Rejection of 100 kHz supply ripple | at least 40 dB | 47.4 dB | tt sample 1 | extracted |
-| Power at typical | at most 5 mW | 2.71 mW | tt | extracted |
-| Start-up after a 1 us supply ramp | at most 5 us | 2.95 us | ss_cold | extracted, register in Icarus |
-| Differential phase margin of every OTA | at least 60 deg | 65.4 deg | ss_cold | extracted |
-| Common-mode phase margin of every OTA | at least 45 deg | 81.7 deg | ss_hot | extracted |
-| Model minus transistors, gain at 500 kHz | -0.2 to 0.2 dB | +0.072 dB | ss_cold | model against extracted |
+| THD, 100 kHz at 0.8 Vpp differential output | at most -60 dBc | -75.1 dBc | ss_cold | extracted |
+| Output offset after trim, -40 to 125 C, 1.62 to 1.98 V | -5 to 5 mV | -2.52 mV | tt sample 6 | extracted |
+| Output offset before trim | reported | -8.49 mV | tt sample 1 | extracted |
+| Rejection of 100 kHz supply ripple | at least 40 dB | 60.9 dB | tt sample 1 | extracted |
+| Power at typical | at most 5 mW | 2.74 mW | tt | extracted |
+| Start-up after a 1 us supply ramp | at most 5 us | 2.31 us | ss_cold | extracted, register in Icarus |
+| Differential phase margin of every OTA | at least 60 deg | 63.6 deg | ss_cold | extracted |
+| Common-mode phase margin of every OTA | at least 45 deg | 82.2 deg | ss_hot | extracted |
+| Model minus transistors, gain at 500 kHz | -0.2 to 0.2 dB | +0.081 dB | ff_cold | model against extracted |
+| OTA gain over 0.3 V a side | at least 59 dB | 60.33 dB | ss_hot | OTA and bias, schematic |
+| Output OTA settling 40 ns into phase 1 | at most 100 ppm | 23.2 ppm | ss_hot | biquad_lq and its load, schematic |
+| Common-mode error of biquad_lq's OTAs 2 us after a 100 mV step | at most 10 mV | 9.2 mV | ss_cold | biquad_lq and its load, schematic |
 | Trim register bench, failures and unknown bits after reset | 0 | 0 and 0 | | register and model in Icarus |
 | Trim register after the stock flow: violations, setup and hold slack | 0, at least 0 | 0, +78.39 ns, +0.195 ns | slow and fast libraries, 5% derate | routed register |
 
-The stretch rows are met as well: the gain at 1.0 and 1.25 MHz is below -50 dB at every corner (-51.40 dB at
-ff_cold), and THD is below -70 dBc (-75.2 dBc at ss_cold).
-
-The OTA's NMOS cascode was widened and its cmfb devices split into two 2 um fingers after that run (commit
-e21193b), so every filter row above is stale until the next CI run. The rows that these changes move most were
-rerun with `signoff sim` on a scratch copy of the device lines of commit e21193b, with biquad_hq's drawn OTA
-given the same sizes and extracted, and the block rows on the branch itself:
-
-| Parameter | Limit | New | Corner | Source |
-|---|---|---|---|---|
-| Passband gain at 125, 250, 375, 500 kHz, typical | -0.5 to 0.5 dB | -0.167 dB | tt | extracted |
-| Passband gain at 125, 250, 375, 500 kHz | -0.5 to 0.5 dB | -0.235 dB | ss_hot | extracted |
-| Differential phase margin of every OTA | at least 60 deg | 62.9 deg | ss_cold | extracted |
-| Common-mode phase margin of every OTA | at least 45 deg | 81.3 deg | ss_hot | extracted |
-| Power at typical | at most 5 mW | 2.71 mW | tt | extracted |
-| OTA gain over 0.3 V a side | at least 59 dB | 60.33 dB | ss_hot | OTA and bias, schematic |
-| Output OTA settling 40 ns into phase 1 | at most 100 ppm | 23.2 ppm | ss_hot | biquad_lq and its load, schematic |
-| Start-up after a 1 us supply ramp | at most 5 us | 2.46 us | ss_cold | extracted, register in Icarus |
-| Common-mode error of biquad_lq's OTAs 2 us after a 100 mV step | at most 10 mV | 9.2 mV | ss_cold | biquad_lq and its load, schematic |
+The stretch rows are met as well: the gain at 1.0 and 1.25 MHz is below -50 dB at every corner (-51.39 dB at
+ff_cold), and THD is below -70 dBc (-75.1 dBc at ss_cold). In the 8 mismatch samples the supply rejection
+lies between 60.9 and 74.4 dB.
 
 The OTA's gain is at least 59.24 dB at the corner crossings outside CI (doc/crossings.md, commit 19b85fb).
 
@@ -109,13 +96,13 @@ The OTA's gain is at least 59.24 dB at the corner crossings outside CI (doc/cros
 
 | Parameter | Worst | Where |
 |---|---|---|
-| Mean step of one code, from the search | 1.975 to 2.139 mV | tt samples |
-| Span at code +15 and -15, every sample | +29.1 and -30.1 mV | tt sample 1 |
-| Span at code +15 and -15 | +26.9 and -27.0 mV | ff_cold |
+| Mean step of one code, from the search | 1.968 to 2.134 mV | tt samples |
+| Span at code +15 and -15, every sample | +29.1 and -30.0 mV | tt sample 1 |
+| Span at code +15 and -15 | +26.9 and -26.9 mV | ff_cold |
 | Smallest step of the DAC's current between codes | 0.986 LSB (0.960 LSB in the samples) | ss_cold (tt sample 7) |
 
-The step moves with the poly resistor of the DAC's replica, so the span is smallest at ff_cold, where resistors
-are low. Every code is monotonic, so the search never steps the wrong way.
+These come from the same CI run. The step moves with the poly resistor of the DAC's replica, so the span is
+smallest at ff_cold, where resistors are low. Every code is monotonic, so the search never steps the wrong way.
 
 ## Noise
 
@@ -143,11 +130,10 @@ e21193b). The larger error of the two OTAs is given.
 | ff_cold | -1.0 mV |
 
 The trim code moves the common mode of biquad_lq's first OTA, because the trim DAC puts its current into one
-folding node: about +3.7 mV a code at ss_cold. In the start-up bench at ss_cold, with trim code +5, the worst
-OTA ends 11.8 mV from vcmo (scratch copy with biquad_hq's drawn OTA given the new sizes, extracted). Before the
-cmfb devices were split, the output common mode sat 8 to 14 mV below vcmo in the quiescent filter (CI run of
-commit fd54aa4, `make common-mode`, doc/common_mode.md, which is stale until it is run again on a sign-off run of
-the new design).
+folding node: about +3.7 mV a code at ss_cold. In the start-up bench, with trim code +5, the worst OTA ends 6.1
+to 11.2 mV from vcmo at 6.05 us, 11.2 mV at ss_cold (CI run of commit 43ba0f9, extracted). The start-up row's
+window is 20 mV. Before the cmfb devices were split, the output common mode sat 8 to 14 mV below vcmo in the
+quiescent filter (CI run of commit fd54aa4, `make common-mode`).
 
 ## Stopband and aliases at every corner
 
@@ -198,15 +184,14 @@ signoff/pending lists what stays open, and CI prints it:
 
 - The sign-off's trim bench drives the DAC from ideal code sources. d_cosim runs Icarus once an ngspice
   process, and the trim bench can run each part of a sample in a process of its own with the register driving
-  the DAC (`make trim-register`). That mode runs outside the sign-off, and with ngspice's trtol kept at 7 under
-  the register it takes about 1.3 times as long as the ideal code sources; it was run for the span at tt only. The register's
-  reload after reset is checked in Icarus alone, and the start-up bench drives the DAC through the register.
+  the DAC (`make trim-register`). With ngspice's trtol kept at 7 under the register that mode takes about 1.3
+  times as long as the ideal code sources, but its first trim run read a span in sample 1 that differs from the
+  ideal sources' by several millivolts, which is not understood, so it runs outside the sign-off. The
+  register's reload after reset is checked in Icarus alone, and the start-up bench drives the DAC through the
+  register.
 - Outside CI, the clock phases' edges reach 1.1 to 1.55 ns at three corner crossings against the plan's 1 ns
   (doc/crossings.md).
 - The trim DAC puts its current into one folding node of biquad_lq's first OTA, which moves that OTA's output
   common mode by about +3.7 mV a code at ss_cold. The start-up row is met at code +5, and at that rate codes
   above about 8 would leave its 20 mV window (not simulated).
-- biquad_hq's drawn OTA does not yet carry the new cascode width and cmfb fingers, so the figures rerun above
-  come from a scratch copy in which it does.
-- The sign-off's runs add up to about 426 minutes on the machine of the CI run (about 760 before the shorter
-  records), far over the 180 CPU minutes planned for a two-core machine.
+- The sign-off's CPU (README, Run time) is over the 180 minutes planned for a two-core machine.
