@@ -132,8 +132,10 @@ e21193b). The larger error of the two OTAs is given.
 The trim code moves the common mode of biquad_lq's first OTA, because the trim DAC puts its current into one
 folding node: about +3.7 mV a code at ss_cold. In the start-up bench, with trim code +5, the worst OTA ends 6.1
 to 11.2 mV from vcmo at 6.05 us, 11.2 mV at ss_cold (CI run of commit 43ba0f9, extracted). The start-up row's
-window is 20 mV. Before the cmfb devices were split, the output common mode sat 8 to 14 mV below vcmo in the
-quiescent filter (CI run of commit fd54aa4, `make common-mode`).
+window is 20 mV. In the quiescent filter with its input at mid-supply and trim code 0, the output common mode
+sits 0.2 to 5.6 mV above vcmo at the four corners (`make common-mode` on the netlists of the CI run of commit
+43ba0f9, doc/common_mode.md), where it sat 8 to 14 mV below vcmo before the cmfb devices were split (CI run of
+commit fd54aa4).
 
 ## Stopband and aliases at every corner
 
