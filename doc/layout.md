@@ -188,7 +188,8 @@ um), on commit beb7c2f. The rest of the filter is simulated from its schematics.
 
 The psrr row's limit is 40 dB. The schematic of commit 70a89fa gave 57.2 to 72.2 dB in its own 8 samples (`--schematic`), so the
 lowest samples come from mismatch, not from the layout. Note that commit 70a89fa takes the new OTA sizes without
-the bias block's new cascode devices, which stay as they were.
+the bias block's new cascode devices, which stay as they were. With those devices as well, the CI run of commit
+43ba0f9 gave 60.9 to 74.4 dB in the 8 samples (sample 1 lowest) and the same block figures as above.
 
 Note that each OTA output carries far more wiring than the 13 fF that the schematic's wire loads assumed. The
 outputs run from the OTAs at the ends of the block to both arrays and to the switches in the middle. The

@@ -83,20 +83,19 @@ the four tones, so it does not bring the response nearer the +0.5 dB limit.
 
 ## Measured passband
 
-The figures below are from `signoff sim signoff/filter.toml passband` at tt and ss_hot on a scratch copy of the
-device lines of commit e21193b, with biquad_hq's drawn OTA given the same sizes and extracted (`make extract`),
-and the other blocks from their schematics. The branch itself cannot run the filter benches until the drawn OTA
-carries the new sizes. For comparison, the charge model with the anti-alias RC is given at the lowest gain over
-the swing that the OTA's block testbench reports at that corner on the same sizes.
+The figures below are from the clean-clone CI run of commit 43ba0f9, with biquad_hq extracted and its OTA cells
+drawn at the new sizes, and the other blocks from their schematics. For comparison, the charge model with the
+anti-alias RC is given at the lowest gain over the swing that the OTA's block testbench reports at that corner
+on the same sizes.
 
 | Row | Corner | Measured | Charge model | Before (CI run of commit 228df71) |
 |---|---|---|---|---|
-| function_tt | tt | -0.167 dB | -0.168 dB at 65.46 dB, 3.9 MHz | -0.167 dB |
-| passband_gain | ss_hot | -0.235 dB | -0.279 dB at 60.33 dB, 2.9 MHz | -0.244 dB |
+| function_tt | tt | -0.166 dB | -0.168 dB at 65.46 dB, 3.9 MHz | -0.167 dB |
+| passband_gain | ss_hot | -0.229 dB | -0.279 dB at 60.33 dB, 2.9 MHz | -0.244 dB |
 
 Note that the four 0.1 V tones keep each OTA's output within about 0.2 V a side, mostly near the centre, so the
 OTAs of the measurement have more gain than the lowest over the swing, and the ss_hot measurement lies above the
-model at that gain. The budget's -0.401 dB at 59 dB lies 0.17 dB below the measured -0.235 dB.
+model at that gain. The budget's -0.401 dB at 59 dB lies 0.17 dB below the measured -0.229 dB.
 
 ## What the model leaves out
 
