@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/filter.toml
 
-.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout extract layout-plot ota-offset noise cosim-reset trim-register logic flow model-response model-sndr corners-report common-mode clean
+.PHONY: setup test response capacitors signoff lock bench blocks crossings plots layout extract layout-plot ota-offset noise cosim-reset logic flow model-response model-sndr corners-report common-mode clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -82,12 +82,6 @@ noise: setup
 # whether d_cosim runs Icarus again after an ngspice reset, outside CI
 cosim-reset:
 	$(PYTHON) scripts/cosim_reset.py
-
-# trim span at tt and two trim samples with the trim register in Icarus driving the DAC, outside the sign-off
-# (about 3.5 times the run time of the sign-off's benches), into build/trim-register
-trim-register: extract
-	TRIM_REGISTER=1 signoff sim signoff/filter.toml trim_span --corner tt -j 1 --out build/trim-register/span
-	TRIM_REGISTER=1 signoff sim signoff/filter.toml trim --samples 2 -j 2 --out build/trim-register/trim
 
 # trim register testbench around the model, in Icarus, into build/logic
 logic:

@@ -121,8 +121,8 @@ Second set of cases
        resets to 0 and only the tester supplies a code. The offset returns to its untrimmed value.
      - defeats the production trim
      - The trim register must be loaded from non-volatile storage after every reset, before the output is used.
-       The register is not built yet.
-     - not built yet (signoff/pending, trim register)
+       rtl/trim_reg.sv reloads nv_code once after every reset, and the trim bench runs through it.
+     - logic_bench, and the trim bench's ends of temperature, where the register reloads the chosen code
    * - Only the capacitors and switches of the high-Q biquad are drawn, so its OTAs and CMFBs never see layout
        parasitics at the folding nodes and inputs, which set its margin, settling and offset.
      - hides layout effects in the most sensitive section
@@ -202,11 +202,12 @@ Cases from the drawn block and the CI budget
        lets nv_code load once while nv_valid is high, before or after reset is released, and a later sle edge
        wins. sclk to clk is a clock-domain crossing in the flow. The trim and startup benches must drive the DAC
        through the register. rtl/trim_reg.sv does so, and a tester write also sets the flag. The startup bench
-       drives the DAC through it in Icarus. The trim bench cannot, because d_cosim does not run Icarus again
-       after ngspice resets the circuit (design failure, trim register under d_cosim), so it keeps its sources.
+       drives the DAC through it in Icarus. d_cosim does not run Icarus again after ngspice resets the circuit,
+       so the trim bench runs each part of a sample in an ngspice process of its own through the register
+       (design failure, trim register under d_cosim).
      - logic_bench and logic_reset (nv_valid before and after release, warm reset, sle after a load, shift with
-       sle low), the flow rows, startup_register_code, the planted logic fault; the trim bench's reload stands
-       in signoff/pending
+       sle low), the flow rows, startup_register_code, the planted logic fault, and the trim and trim_span
+       benches
    * - A stray of up to about 2 fF on K6 failed no row. A stray from a second output to the first virtual
        ground of the same half adds about 0.13 dB at 500 kHz for each femtofarad. The window of hq_gain, less
        the finite-gain error, still admits such a stray while the in-band peak rises to almost +0.3 dB. The
@@ -242,10 +243,9 @@ Cases from the drawn block and the CI budget
      - loses margin on offset_trimmed and the span rows
      - The trim bench steps to the chosen code before the hold when the last probe was another code. It moves
        the supply, the input common mode and the clock's amplitude together, reads each span code 6 us after
-       it is set, and sets the code again after each reset. The reload through nv_code and nv_valid waits for
-       the trim register.
+       it is set, and the register reloads the chosen code through nv_code and nv_valid after each reset.
      - the code that the trim bench prints with each held offset, offset_trimmed, trim_span_positive_samples
-       and trim_span_negative_samples. The reload is not built yet (signoff/pending, trim register).
+       and trim_span_negative_samples, with the register driving the DAC.
    * - With the OTA outputs of biquad_hq brought out as ports, the drawn block was open. Its OTAs reached their
        capacitors only through a SPICE node, so the layout signed off was not the block that is integrated, and
        the coupling from the second OTA's own drain wiring to vg1 fell outside the K6 figure. Read in

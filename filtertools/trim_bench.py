@@ -320,13 +320,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--span", action="store_true", help="measure the trim span at the corner instead of trimming")
     parser.add_argument("--register", action="store_true",
-                        help="drive the DAC through the trim register in Icarus, one ngspice process a part "
-                             "(about 1.3 times the run time; see the design-failure note on the register under "
-                             "d_cosim)")
+                        help="drive the DAC through the trim register in Icarus, one ngspice process a part")
     parser.add_argument("--part", help=argparse.SUPPRESS)
     arguments = parser.parse_args(argv)
-    # make trim-register sets TRIM_REGISTER=1, since signoff runs the bench's command line as configured
-    arguments.register = arguments.register or os.environ.get("TRIM_REGISTER") == "1"
     if arguments.part:
         try:
             print("part: " + json.dumps(part(json.loads(arguments.part))))

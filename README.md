@@ -124,12 +124,14 @@ The tester shorts the input, measures the differential output offset at 27 C and
 successive approximation. It decides the sign at magnitude zero (a positive offset takes trim4 = 1), tries the
 magnitude bits from 8 down to 1, keeping each one unless the offset changes sign, and finally keeps the better
 of magnitudes M and M + 1. The code is then held. `filtertools/trim_search.py` is that procedure, and the trim
-bench runs it on the transistor-level filter, with ideal code sources on the DAC's pins in the sign-off.
-`make trim-register` runs the same bench with the trim register in Icarus driving the DAC, the tester writing
-each code through sclk, sdi and sle and the register reloading the code from nv_code after each reset. It runs
-outside the sign-off (design-failure note on the trim register under d_cosim). With ngspice's trtol kept at 7
-under the register it takes about 1.3 times as long as the ideal code sources (trim_span at tt, 134 s of CPU
-against 105 s, reading +31.040 and -31.045 mV against +31.048 and -31.013 mV).
+bench runs it on the transistor-level filter with the trim register in Icarus driving the DAC (d_cosim): the
+tester writes each code through sclk, sdi and sle, and the register reloads the chosen code from nv_code after
+each reset at the ends of temperature. d_cosim runs Icarus once an ngspice process, so each part of a sample runs
+in a process of its own with one seed (design-failure note on the trim register under d_cosim). With ngspice's
+trtol kept at 7 under the register, the 8 samples through the register read every offset within 0.17 mV and
+every span within 0.21 mV of the same samples with ideal code sources on the DAC's pins (`TRIM_REGISTER=1
+signoff sim signoff/filter.toml trim --samples 8` with the sources of commit 54ce4c5, against the CI run of commit
+43ba0f9), and trim_span at the four corners within 0.03 mV.
 
 ## Verification
 

@@ -184,13 +184,6 @@ drawn.
 
 signoff/pending lists what stays open, and CI prints it:
 
-- The sign-off's trim bench drives the DAC from ideal code sources. d_cosim runs Icarus once an ngspice
-  process, and the trim bench can run each part of a sample in a process of its own with the register driving
-  the DAC (`make trim-register`). With ngspice's trtol kept at 7 under the register that mode takes about 1.3
-  times as long as the ideal code sources, but its first trim run read a span in sample 1 that differs from the
-  ideal sources' by several millivolts, which is not understood, so it runs outside the sign-off. The
-  register's reload after reset is checked in Icarus alone, and the start-up bench drives the DAC through the
-  register.
 - Outside CI, the clock phases' edges reach 1.1 to 1.55 ns at three corner crossings against the plan's 1 ns
   (doc/crossings.md).
 - The trim DAC puts its current into one folding node of biquad_lq's first OTA, which moves that OTA's output

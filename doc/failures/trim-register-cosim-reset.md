@@ -64,3 +64,11 @@ The extra time points came from ngspice lowering trtol to 1 whenever the circuit
 (design-failure note on the start-up run's time step). The trim bench now sets xtrtol to 7, and the register's
 trim_span at tt took 134 s of CPU against 105 s with ideal code sources, one after the other on the working
 tree after commit 39025be, reading +31.040 and -31.045 mV against +31.048 and -31.013 mV.
+
+The extra time points came from ngspice itself, which lowers trtol from 7 to 1 for the whole circuit whenever an
+XSPICE instance is present (design-failure note on the start-up run's time step). With `set xtrtol=7` the trim
+bench's register mode costs about 1.3 times the ideal code sources at tt, and the sign-off's trim and trim_span
+benches now run through the register (`--register`). Eight samples through the register read every offset within
+0.17 mV and every span within 0.21 mV of the same samples with ideal code sources (register mode of commit
+54ce4c5 through `signoff sim`, against the CI run of commit 43ba0f9), and
+trim_span at the four corners within 0.03 mV, so the earlier differences came from the time steps at trtol 1.
