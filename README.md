@@ -25,8 +25,11 @@ whose offset reaches the output.
 
 ## Results
 
-The figures below come from the CI run of a clean clone of commit 43ba0f9 (`.ci/run` with an empty HOME on this
-session's machine, 2026-12-25). Both configurations ended with SIGNOFF PASS. Every row of the filter runs with
+The figures below come from the CI run of a clean clone of commit df3d04b (`.ci/run` with an empty HOME on this
+session's machine, 2026-12-25), in which the trim benches drive the DAC through the trim register. Both
+configurations ended with SIGNOFF PASS. The run of commit 43ba0f9 before it, with ideal code sources on the DAC,
+gave the same figures in every row but the trim rows (offset after trim -2.52 mV, before trim -8.49 mV, spans
+29.06 and -29.98 mV in the samples and 26.89 and -26.90 mV at ff_cold). Every row of the filter runs with
 biquad_hq from its extracted layout (capacitance, parallel fingers merged), its two OTAs drawn as the OTA cell,
 and the other blocks from their schematics with estimated wire loads. The rows of the block testbenches (trim
 DAC, OTA, CMFB, switch) run on schematics alone, and the logic and flow rows on the trim register. The worst
@@ -40,7 +43,7 @@ samples.
 | Gain at 1.0 and 1.25 MHz (stopband_gain) | at most -44 dB | -51.39 dB | ff_cold | filter, biquad_hq extracted | met, and the -50 dB stretch |
 | Gain at 1.75 and 2.375 MHz (stopband_extra, own row) | at most -44 dB | -50.18 dB | ff_cold | filter, biquad_hq extracted | met |
 | THD, 100 kHz at 0.8 Vpp differential (thd) | at most -60 dBc | -75.1 dBc | ss_cold | filter, biquad_hq extracted | met, and the -70 dBc stretch |
-| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | -2.52 mV | tt sample 6 | filter, biquad_hq extracted | met |
+| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | -2.51 mV | tt sample 6 | filter, biquad_hq extracted | met |
 | Offset before trim (offset_untrimmed) | reported, -25 to 25 mV | -8.49 mV | tt sample 1 | filter, biquad_hq extracted | reported |
 | Rejection of 100 kHz supply ripple (psrr) | at least 40 dB | 60.9 dB | tt sample 1 | filter, biquad_hq extracted | met |
 | Power at typical (power_tt) | at most 5 mW | 2.74 mW | tt | filter, biquad_hq extracted | met |
@@ -51,7 +54,7 @@ samples.
 | Model minus transistors at 500 kHz (model_agreement) | -0.2 to 0.2 dB | +0.081 dB | ff_cold | model against the filter, biquad_hq extracted | met |
 | Trim register bench around the model (logic_bench, logic_reset) | no failure, no unknown bit | 0 and 0 | Icarus | register and model | met |
 | Trim register through the stock flow (flow_violations, flow_setup_slack, flow_hold_slack) | no violation, no negative slack | 0, +78.39 ns, +0.195 ns | slow and fast, 5% derate | routed register | met |
-| Trim step from the search (trim_step, own row) | 1.75 to 2.3 mV | 1.968 to 2.134 mV | tt samples | filter, biquad_hq extracted | met |
+| Trim step from the search (trim_step, own row) | 1.75 to 2.3 mV | 1.969 to 2.134 mV | tt samples | filter, biquad_hq extracted | met |
 | Trim span at code +15 and -15, every sample (own rows) | at least 25 mV each way | 29.1 and -30.0 mV | tt sample 1 | filter, biquad_hq extracted | met |
 | Trim span at code +15 and -15 (own rows) | at least 25 mV each way | 26.9 and -26.9 mV | ff_cold | filter, biquad_hq extracted | met |
 | Smallest trim DAC step (trim_monotonic, own rows) | at least 0.5 LSB | 0.986 LSB, 0.960 LSB in the samples | ss_cold, tt sample 7 | trim DAC and bias | met |
@@ -165,7 +168,11 @@ the configurations one after the other.
 | commit 43ba0f9 | 32.3 min | 215.5 min | 31.3 min, 203.4 CPU min | 8.1 min, 11.1 CPU min |
 | commit d63169e | 38.3 min | 212.3 min | one after the other | one after the other |
 
-The wall time fell by 16% and the CPU rose by 1.5%. The start-up run and the CMFB fault's runs now cost a
+The wall time fell by 16% and the CPU rose by 1.5%. A third clean-clone run, of commit df3d04b with the trim
+benches through the register, took 25.8 minutes of wall time and 171.6 minutes of CPU an hour later (filter.toml
+25.1 minutes, biquad_hq.toml 6.2). Its decks that did not change ran about a quarter faster than in the run of
+commit 43ba0f9 (psrr 19.4 against 27.1 run-minutes), so this machine's speed drifted between the runs, and only
+the two runs made back to back compare. The start-up run and the CMFB fault's runs now cost a
 third of what they did, but the extracted biquad_hq with its OTA cells takes longer to simulate (hq_response at
 tt alone took 116.0 s of CPU against 108.8 s for commit d63169e's layout, the two run side by side on the idle
 machine). ngspice 45's rusage gives analysis and elapsed times from the wall clock (two runs pinned to one core

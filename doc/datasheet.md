@@ -60,8 +60,9 @@ a later tester write wins. Reset alone gives code 0. doc/trim_register.md gives 
 
 ## Performance
 
-Every row below is from the CI run of a clean clone of commit 43ba0f9 (`.ci/run`, 2026-12-25), which ended with
-SIGNOFF PASS on both configurations. The worst value over the four corners is given, or over the 8 fixed-seed
+Every row below is from the CI run of a clean clone of commit df3d04b (`.ci/run`, 2026-12-25), which ended with
+SIGNOFF PASS on both configurations, with the trim benches driving the DAC through the trim register. The run of
+commit 43ba0f9 before it, with ideal code sources on the DAC, gave the same figures but in the trim rows. The worst value over the four corners is given, or over the 8 fixed-seed
 mismatch samples at tt where the row names samples. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C,
 resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
 
@@ -72,8 +73,8 @@ resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 
 | Gain at 1.0 and 1.25 MHz | at most -44 dB | -51.39 dB | ff_cold | extracted |
 | Gain at 1.75 and 2.375 MHz | at most -44 dB | -50.18 dB | ff_cold | extracted |
 | THD, 100 kHz at 0.8 Vpp differential output | at most -60 dBc | -75.1 dBc | ss_cold | extracted |
-| Output offset after trim, -40 to 125 C, 1.62 to 1.98 V | -5 to 5 mV | -2.52 mV | tt sample 6 | extracted |
-| Output offset before trim | reported | -8.49 mV | tt sample 1 | extracted |
+| Output offset after trim, -40 to 125 C, 1.62 to 1.98 V | -5 to 5 mV | -2.51 mV | tt sample 6 | extracted, register in Icarus |
+| Output offset before trim | reported | -8.49 mV | tt sample 1 | extracted, register in Icarus |
 | Rejection of 100 kHz supply ripple | at least 40 dB | 60.9 dB | tt sample 1 | extracted |
 | Power at typical | at most 5 mW | 2.74 mW | tt | extracted |
 | Start-up after a 1 us supply ramp | at most 5 us | 2.31 us | ss_cold | extracted, register in Icarus |
@@ -96,7 +97,7 @@ The OTA's gain is at least 59.24 dB at the corner crossings outside CI (doc/cros
 
 | Parameter | Worst | Where |
 |---|---|---|
-| Mean step of one code, from the search | 1.968 to 2.134 mV | tt samples |
+| Mean step of one code, from the search | 1.969 to 2.134 mV | tt samples |
 | Span at code +15 and -15, every sample | +29.1 and -30.0 mV | tt sample 1 |
 | Span at code +15 and -15 | +26.9 and -26.9 mV | ff_cold |
 | Smallest step of the DAC's current between codes | 0.986 LSB (0.960 LSB in the samples) | ss_cold (tt sample 7) |
