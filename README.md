@@ -43,8 +43,8 @@ samples.
 | Gain at 1.0 and 1.25 MHz (stopband_gain) | at most -44 dB | -51.39 dB | ff_cold | filter, biquad_hq extracted | met, and the -50 dB stretch |
 | Gain at 1.75 and 2.375 MHz (stopband_extra, own row) | at most -44 dB | -50.18 dB | ff_cold | filter, biquad_hq extracted | met |
 | THD, 100 kHz at 0.8 Vpp differential (thd) | at most -60 dBc | -75.1 dBc | ss_cold | filter, biquad_hq extracted | met, and the -70 dBc stretch |
-| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | -2.51 mV | tt sample 6 | filter, biquad_hq extracted | met |
-| Offset before trim (offset_untrimmed) | reported, -25 to 25 mV | -8.49 mV | tt sample 1 | filter, biquad_hq extracted | reported |
+| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | -2.51 mV | tt sample 6 | filter, biquad_hq extracted, register in Icarus | met |
+| Offset before trim (offset_untrimmed) | reported, -25 to 25 mV | -8.49 mV | tt sample 1 | filter, biquad_hq extracted, register in Icarus | reported |
 | Rejection of 100 kHz supply ripple (psrr) | at least 40 dB | 60.9 dB | tt sample 1 | filter, biquad_hq extracted | met |
 | Power at typical (power_tt) | at most 5 mW | 2.74 mW | tt | filter, biquad_hq extracted | met |
 | Differential phase margin, every OTA, both switch states (dm_phase_margin) | at least 60 deg | 63.6 deg | ss_cold | filter, biquad_hq extracted | met |
