@@ -210,8 +210,8 @@ cost under four continuation settings (design-failure notes on the ends of tempe
 the stability bench's operating points). The thd record keeps its 35 us, because the fit cannot part
 biquad_hq's ring from the 5th and 6th harmonics.
 
-On two cores the same CPU would take at least 108 minutes of wall time, near CI's 120-minute limit, and more
-on a slower machine. This stands in signoff/pending as cpu-budget.
+On two cores the same CPU would take 86 to 108 minutes of wall time, near CI's 120-minute limit, and more on
+a slower machine. This stands in signoff/pending as cpu-budget.
 
 ## Layout
 
