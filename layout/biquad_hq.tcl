@@ -10,32 +10,8 @@ snap internal
 partners {vg1_p vg1_n vg2_p vg2_n o1_p o1_n outp outn inn inp k1_p k1_n k4_p k4_n k5_p k5_n
     sum1_p sum1_n sum2_p sum2_n}
 
-# the OTA cell (layout/ota.tcl) with its ports, centred on the axis; its nets take the names of this level
-set ota_ports {}
-set ports_file [open $out/ota.ports]
-foreach line [split [string trim [read $ports_file]] \n] {
-    lassign $line net x y
-    if {$net eq "size"} {
-        set ota_half $x
-        set ota_height $y
-    } else {
-        lappend ota_ports [list $net $x $y]
-    }
-}
-close $ports_file
-proc placed_cell {y name names} {
-    getcell ota child 0 0 parent 0um [g $y]um
-    identify $name
-    set ::extent($::row) $::ota_half
-
-    # each port's riser starts 0.3 um down its spine, inside the cell
-    foreach port $::ota_ports {
-        lassign $port net x py
-        if {[dict exists $names $net]} {set net [dict get $names $net]}
-        pin $net $x [expr {$y + $py - 0.3}]
-    }
-    return [expr {$y + $::ota_height}]
-}
+# the OTA cell (layout/ota.tcl), centred on the axis; its nets take the names of this level
+read_ota_ports $out/ota.ports
 
 # switch rows: signal switches near the axis, virtual-ground switches outermost next to their spines
 set switch_n {
@@ -79,18 +55,13 @@ set rows [list \
 # virtual ground to vcmi.
 proc rank {net} {
     switch -glob -- $net {
-        p1 - p1b - p1e - p2 - p2b - p2e {return 0}
-        vdd {return 1}
-        vb* - vcm* {return 2}
-        vss {return 4}
         vg1* {return 6}
         sum1* {return 7}
         sum2* {return 8}
         vg2* {return 9}
         outp - outn {return 10}
     }
-    if {[dict exists $::partner $net]} {return 5}
-    return 3
+    common_rank $net
 }
 proc shielded {net} {expr {[rank $net] >= 6 && [rank $net] <= 9}}
 
@@ -118,24 +89,6 @@ spines {vg1_p sum1_p vss sum2_p vg2_p vss outp o1_p inn k1_p k4_p k5_p vcmo vcmi
 draw_tracks
 draw_spines
 
-# label the ports on met4 at the top of a spine, or on a track's left end
-foreach net {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss} {
-    if {[info exists spines($net)]} {
-        set x [lindex $spines($net) 0]
-        set ly [expr {$high($net) + 0.1}]
-        box [g [expr {$x - 0.2}]]um [g $ly]um [g [expr {$x + 0.2}]]um [g [expr {$ly + 0.1}]]um
-        label $net c met4
-    } else {
-        lassign $track_end($net) x ty
-        box [g [expr {$x - 0.2}]]um [g [expr {$ty - 0.15}]]um [g $x]um [g [expr {$ty + 0.15}]]um
-        label $net c met3
-    }
-    port make
-}
-
-# write the GDS
-select top cell
-lassign [box size] width height
-puts "biquad_hq: [magic::i2u $width] x [magic::i2u $height] um, [array size spines] spines"
-gds write $out/biquad_hq.gds
+# port labels and the GDS
+finish biquad_hq {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss}
 quit -noprompt

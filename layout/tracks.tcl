@@ -205,6 +205,20 @@ proc row {kind y items} {
     return $top
 }
 
+# rank of the nets that every channel orders alike, counted from the row: clocks first, so that their
+# risers cross nothing, vdd, the biases and references, the other nets without a partner, vss, then the
+# P and N nets; a script ranks its own signals above these
+proc common_rank {net} {
+    switch -glob -- $net {
+        p1 - p1b - p1e - p2 - p2b - p2e {return 0}
+        vdd {return 1}
+        vb* - vcm* {return 2}
+        vss {return 4}
+    }
+    if {[dict exists $::partner $net]} {return 5}
+    return 3
+}
+
 # track order inside a group, after the rank that each script gives its nets
 proc by_rank {a b} {
     set order [expr {[rank $a] - [rank $b]}]
@@ -323,11 +337,17 @@ proc spines {order ports} {
 # the two halves of a twisted track: both nets take the same path, mirrored, one bridging the other on
 # met4 and the other passing under it on met2; the two swap layers at each crossing of the same pair,
 # so that neither net carries more of the lower layer
+# Both nets of a crossing take its number from the pair's count, whichever of them is drawn first, because
+# a rising net drawn before its falling partner would otherwise put both on met4 and short them.
 proc swap {net left right y_left y_right x} {
     set pair [lsort [list $net [other $net]]]
     set rising [expr {$y_left < $y_right}]
-    set count [expr {[info exists ::crossings($pair)] ? $::crossings($pair) : 0}]
-    if {$rising} {incr ::crossings($pair)}
+    set crossing [list $pair [expr {min($y_left, $y_right)}]]
+    if {![info exists ::crossing_number($crossing)]} {
+        set ::crossing_number($crossing) [expr {[info exists ::crossings($pair)] ? $::crossings($pair) : 0}]
+        incr ::crossings($pair)
+    }
+    set count $::crossing_number($crossing)
     set layer [expr {($count % 2 == 0) == $rising ? 4 : 2}]
     set metal m$layer
     set lo [expr {min($layer, 3)}]
@@ -456,4 +476,57 @@ proc draw_spines {{ports {}} {top 0}} {
         set high [expr {$net in $ports ? $top : $::high($net) + 0.25}]
         foreach x $::spines($net) {riser $x [expr {$::low($net) - 0.25}] $high}
     }
+}
+
+# ports of the OTA cell (layout/ota.tcl), as its script lists them, for a level that places it
+proc read_ota_ports {file} {
+    set ::ota_ports {}
+    set ports_file [open $file]
+    foreach line [split [string trim [read $ports_file]] \n] {
+        lassign $line net x y
+        if {$net eq "size"} {
+            set ::ota_half $x
+            set ::ota_height $y
+        } else {
+            lappend ::ota_ports [list $net $x $y]
+        }
+    }
+    close $ports_file
+}
+
+# the OTA cell as a row, centred on the axis, its ports renamed by the dict names
+proc placed_cell {y name names} {
+    getcell ota child 0 0 parent 0um [g $y]um
+    identify $name
+    set ::extent($::row) $::ota_half
+
+    # each port's riser starts 0.3 um down its spine, inside the cell
+    foreach port $::ota_ports {
+        lassign $port net x py
+        if {[dict exists $names $net]} {set net [dict get $names $net]}
+        pin $net $x [expr {$y + $py - 0.3}]
+    }
+    return [expr {$y + $::ota_height}]
+}
+
+# label the ports on met4 at the top of a spine, or on a track's left end, and write the GDS
+proc finish {name nets} {
+    foreach net $nets {
+        if {[info exists ::spines($net)]} {
+            set x [lindex $::spines($net) 0]
+            set ly [expr {$::high($net) + 0.1}]
+            box [g [expr {$x - 0.2}]]um [g $ly]um [g [expr {$x + 0.2}]]um [g [expr {$ly + 0.1}]]um
+            label $net c met4
+        } else {
+            lassign $::track_end($net) x ty
+            box [g [expr {$x - 0.2}]]um [g [expr {$ty - 0.15}]]um [g $x]um [g [expr {$ty + 0.15}]]um
+            label $net c met3
+        }
+        port make
+    }
+
+    select top cell
+    lassign [box size] width height
+    puts "$name: [magic::i2u $width] x [magic::i2u $height] um, [array size ::spines] spines"
+    gds write $::out/$name.gds
 }
