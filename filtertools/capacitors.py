@@ -351,20 +351,38 @@ def write_netlists(farads, network, folder=ROOT / "spice"):
         print(f"wrote capacitors of {file_name}", file=sys.stderr)
 
 
-# biquad_hq alone, designed and extracted
+# each section alone, designed and extracted
 
 MIM_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 CAP_CORNERS = {"typ": "nominal", "nominal": "nominal", "low": "low", "high": "high"}
 
-# ratio: (integrating capacitor, top plate, bottom plate, the bottom plate of the other half), P half
+# ratio: (integrating capacitor, top plate, bottom plate, the bottom plate of the other half), P half, as the
+# flat extraction names the nets
 EXTRACTED_NETS = {
-    "hq_ca": ("hq_ca", "vg1_p", "o1_p", "o1_n"),
-    "hq_k1": ("hq_ca", "xcore_sum1_p", "xcore_k1_p", "xcore_k1_n"),
-    "hq_k4": ("hq_ca", "xcore_sum1_p", "xcore_k4_p", "xcore_k4_n"),
-    "hq_k6": ("hq_ca", "vg1_p", "outn", "outp"),
-    "hq_cb": ("hq_cb", "vg2_p", "outp", "outn"),
-    "hq_k5": ("hq_cb", "xcore_sum2_p", "xcore_k5_p", "xcore_k5_n"),
-    "hq_k3": ("hq_cb", "vg2_p", "inn", "inp"),
+    "hq": {
+        "hq_ca": ("hq_ca", "vg1_p", "o1_p", "o1_n"),
+        "hq_k1": ("hq_ca", "xcore_sum1_p", "xcore_k1_p", "xcore_k1_n"),
+        "hq_k4": ("hq_ca", "xcore_sum1_p", "xcore_k4_p", "xcore_k4_n"),
+        "hq_k6": ("hq_ca", "vg1_p", "outn", "outp"),
+        "hq_cb": ("hq_cb", "vg2_p", "outp", "outn"),
+        "hq_k5": ("hq_cb", "xcore_sum2_p", "xcore_k5_p", "xcore_k5_n"),
+        "hq_k3": ("hq_cb", "vg2_p", "inn", "inp"),
+    },
+    "lq": {
+        "lq_ca": ("lq_ca", "vg1_p", "o1_p", "o1_n"),
+        "lq_k1": ("lq_ca", "xcore_sum1_p", "xcore_k1_p", "xcore_k1_n"),
+        "lq_k4": ("lq_ca", "xcore_sum1_p", "xcore_k4_p", "xcore_k4_n"),
+        "lq_cb": ("lq_cb", "vg2_p", "outp", "outn"),
+        "lq_k5": ("lq_cb", "xcore_sum2_p", "xcore_k5_p", "xcore_k5_n"),
+        "lq_k6": ("lq_cb", "xcore_sum2_p", "xcore_k6_p", "xcore_k6_n"),
+        "lq_k3": ("lq_cb", "vg2_p", "inn", "inp"),
+    },
+    "s1": {
+        "s1_ca": ("s1_ca", "vg_p", "outp", "outn"),
+        "s1_c1": ("s1_ca", "vg_p", "inp", "inn"),
+        "s1_c2": ("s1_ca", "xcore_sum_p", "xcore_c2_p", "xcore_c2_n"),
+        "s1_c3": ("s1_ca", "xcore_sum_p", "xcore_c3_p", "xcore_c3_n"),
+    },
 }
 
 
@@ -372,13 +390,23 @@ EXTRACTED_NETS = {
 RIPPLE_NETS = ("vdd", "vss", "vbp", "vbpc", "vbt", "vbn", "vbnc", "vbcm", "p1", "p1b", "p1e", "p2", "p2b", "p2e",
                "vcmo", "vcmi")
 
-# P and N nets whose charge reaches an integrator: virtual grounds (the OTA inputs), summing nodes, OTA inner nodes
-SENSITIVE_PAIRS = (
-    ("vg1_p", "vg1_n"), ("vg2_p", "vg2_n"), ("xcore_sum1_p", "xcore_sum1_n"), ("xcore_sum2_p", "xcore_sum2_n"),
-    ("fold1_p", "fold1_n"), ("fold2_p", "fold2_n"), ("xota1_srcp", "xota1_srcn"), ("xota2_srcp", "xota2_srcn"),
-    ("xcmfb1_rtp", "xcmfb1_rtn"), ("xcmfb1_rbp", "xcmfb1_rbn"), ("xcmfb2_rtp", "xcmfb2_rtn"),
-    ("xcmfb2_rbp", "xcmfb2_rbn"),
-)
+
+def amplifier_pairs(ota, cmfb, fold):
+    """The inner P and N nets of one OTA and its CMFB: folding nodes, PMOS sources, refresh plates."""
+    return ((fold + "_p", fold + "_n"), (ota + "_srcp", ota + "_srcn"), (cmfb + "_rtp", cmfb + "_rtn"),
+            (cmfb + "_rbp", cmfb + "_rbn"))
+
+
+# P and N nets whose charge reaches an integrator: virtual grounds (the OTA inputs), summing nodes, OTA inner
+# nodes; biquad_lq's first folding nodes are its trim ports
+SENSITIVE_PAIRS = {
+    "hq": (("vg1_p", "vg1_n"), ("vg2_p", "vg2_n"), ("xcore_sum1_p", "xcore_sum1_n"), ("xcore_sum2_p", "xcore_sum2_n"))
+    + amplifier_pairs("xota1", "xcmfb1", "fold1") + amplifier_pairs("xota2", "xcmfb2", "fold2"),
+    "lq": (("vg1_p", "vg1_n"), ("vg2_p", "vg2_n"), ("xcore_sum1_p", "xcore_sum1_n"), ("xcore_sum2_p", "xcore_sum2_n"),
+           ("trimp", "trimn")) + amplifier_pairs("xota1", "xcmfb1", "fold1")[1:]
+    + amplifier_pairs("xota2", "xcmfb2", "fold2"),
+    "s1": (("vg_p", "vg_n"), ("xcore_sum_p", "xcore_sum_n")) + amplifier_pairs("xota", "xcmfb", "fold"),
+}
 
 
 def mim_ff(width, length, corner="nominal"):
@@ -404,27 +432,42 @@ def written_values(prefix="hq", path=None):
     return values
 
 
-def high_q_network(values):
-    """biquad_hq alone between its input and its output, values in any one unit."""
-    integrators = [Integrator("hq1", 2, "biquad_hq"), Integrator("hq2", 1, "biquad_hq")]
-    network = Network(integrators, output="hq2")
-    unswitched, inverting, delayed = branches(network, values)
-    delayed("hq_k1", "-in", "hq1", 2)
-    delayed("hq_k4", "hq2", "hq1", 2)
-    unswitched("hq_k6", "-hq2", "hq1")
-    inverting("hq_k5", "hq1", "hq2", 1)
-    unswitched("hq_k3", "-in", "hq2")
-    network.integrating = {"hq1": values["hq_ca"], "hq2": values["hq_cb"]}
-    network.integrating_names = {"hq1": "hq_ca", "hq2": "hq_cb"}
+def alone_network(prefix, values):
+    """One section alone between its input and its output, values in any one unit."""
+    if prefix == "s1":
+        network = Network([Integrator("s1", 1, "section1")], output="s1")
+        unswitched, inverting, delayed = branches(network, values)
+        unswitched("s1_c1", "in", "s1")
+        inverting("s1_c2", "-in", "s1", 1)
+        inverting("s1_c3", "s1", "s1", 1)
+        integrating = {"s1": "s1_ca"}
+    elif prefix in ("hq", "lq"):
+        first, second = prefix + "1", prefix + "2"
+        block = "biquad_" + prefix
+        network = Network([Integrator(first, 2, block), Integrator(second, 1, block)], output=second)
+        unswitched, inverting, delayed = branches(network, values)
+        delayed(prefix + "_k1", "-in", first, 2)
+        delayed(prefix + "_k4", second, first, 2)
+        inverting(prefix + "_k5", first, second, 1)
+        unswitched(prefix + "_k3", "-in", second)
+        if prefix == "hq":
+            unswitched("hq_k6", "-" + second, first)
+        else:
+            inverting("lq_k6", second, second, 1)
+        integrating = {first: prefix + "_ca", second: prefix + "_cb"}
+    else:
+        raise ValueError(f"no section '{prefix}'")
+    network.integrating = {name: values[cap] for name, cap in integrating.items()}
+    network.integrating_names = integrating
     network.values = dict(values)
     return network
 
 
-def high_q_response(values, frequencies):
-    """Gain of biquad_hq alone with ideal amplifiers, at the end of phase 1 (falling clk edge)."""
-    network = high_q_network(values)
+def alone_response(prefix, values, frequencies):
+    """Gain of one section alone with ideal amplifiers, at the end of phase 1 (falling clk edge)."""
+    network = alone_network(prefix, values)
     at1, _ = response(normalized(network), frequencies, FS)
-    return at1[:, network.names().index("hq2")]
+    return at1[:, network.names().index(network.output)]
 
 
 def read_extracted(path):
@@ -479,25 +522,26 @@ def mirrored(net):
     return {"outp": "outn", "outn": "outp", "inp": "inn", "inn": "inp"}.get(net, net)
 
 
-def ripple_imbalances(path):
+def ripple_imbalances(path, prefix="hq"):
     """C(ripple net, P net) - C(ripple net, N net) in aF for every ripple net and sensitive pair, largest first."""
     devices, couplings = read_extracted(path)
+    pairs = SENSITIVE_PAIRS[prefix]
     nets = {net for pair in couplings for net in pair} | {net for device in devices for net in device[:2]}
-    wanted = list(RIPPLE_NETS) + [net for pair in SENSITIVE_PAIRS for net in pair]
+    wanted = list(RIPPLE_NETS) + [net for pair in pairs for net in pair]
     missing = [name for name in wanted if not any(_is_net(net, name) for net in nets)]
     if missing:
         raise ValueError(f"{path}: no net {', '.join(missing)}")
     rows = []
     for ripple in RIPPLE_NETS:
-        for positive, negative in SENSITIVE_PAIRS:
+        for positive, negative in pairs:
             difference = (between(devices, couplings, ripple, positive, "nominal")
                           - between(devices, couplings, ripple, negative, "nominal"))
             rows.append((ripple, positive, negative, difference * 1000))
     return sorted(rows, key=lambda row: -abs(row[3]))
 
 
-def extracted_ratios(path, cap="typ"):
-    """Each ratio of the extracted biquad_hq to its integrating capacitor, per half, and its design value.
+def extracted_ratios(path, cap="typ", prefix="hq"):
+    """Each ratio of an extracted section to its integrating capacitor, per half, and its design value.
 
     A capacitor is taken from every net of its own bottom plate to its top plate, less the same from the
     other half's bottom plate, so that a stray to the other output counts against it.
@@ -506,16 +550,17 @@ def extracted_ratios(path, cap="typ"):
     if corner is None:
         raise ValueError(f"unknown cap corner '{cap}'")
     devices, couplings = read_extracted(path)
-    design_values = written_values("hq")
+    design_values = written_values(prefix)
+    nets = EXTRACTED_NETS[prefix]
     ratios = {}
     for half in ("p", "n"):
         differential = {}
-        for name, (_, top, bottom, other) in EXTRACTED_NETS.items():
+        for name, (_, top, bottom, other) in nets.items():
             if half == "n":
                 top, bottom, other = mirrored(top), mirrored(bottom), mirrored(other)
             differential[name] = (between(devices, couplings, top, bottom, corner)
                                   - between(devices, couplings, top, other, corner))
-        for name, (integrating, *_) in EXTRACTED_NETS.items():
+        for name, (integrating, *_) in nets.items():
             if name == integrating:
                 continue
             got = differential[name] / differential[integrating]
@@ -549,13 +594,15 @@ def report(network, farads):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write", action="store_true", help="rewrite the capacitor blocks of the section netlists")
-    parser.add_argument("--extracted", help="print the ratios of this extracted biquad_hq netlist instead")
+    parser.add_argument("--extracted", help="print the ratios of this extracted section netlist instead")
+    parser.add_argument("--section", default="hq", choices=sorted(FILES), help="section of --extracted")
     parser.add_argument("--cap", default="typ", choices=sorted(CAP_CORNERS), help="cap corner of --extracted")
     arguments = parser.parse_args(argv)
     if arguments.extracted:
         print(f"ratios of {arguments.extracted} at cap {arguments.cap}:")
-        for (name, half), (got, want) in extracted_ratios(arguments.extracted, arguments.cap).items():
-            integrating = EXTRACTED_NETS[name][0][3:].upper()
+        ratios = extracted_ratios(arguments.extracted, arguments.cap, arguments.section)
+        for (name, half), (got, want) in ratios.items():
+            integrating = EXTRACTED_NETS[arguments.section][name][0][3:].upper()
             print(f"  {name[3:].upper()} to {integrating}, {half} half  {got:.5f}  design {want:.5f}"
                   f"  {(got / want - 1) * 100:+.3f}%")
         return

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from filtertools import capacitors, model
-from filtertools.hq_response import FATAL
+from filtertools.section_response import FATAL
 from filtertools.record import RecordError, sample_record
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -225,7 +225,7 @@ def extracted_high_q(netlist, cap, designed, folder):
     block = subcircuit(netlist, "biquad_hq", Path(folder) / "biquad_hq_extracted.spice")
     ratios = capacitors.extracted_ratios(block, cap)
     values = {"hq_ca": designed["hq_ca"], "hq_cb": designed["hq_cb"]}
-    for name, (integrating, *_) in capacitors.EXTRACTED_NETS.items():
+    for name, (integrating, *_) in capacitors.EXTRACTED_NETS["hq"].items():
         if name == integrating:
             continue
         halves = [ratios[(name, half)][0] for half in ("p", "n")]
@@ -353,7 +353,7 @@ def main():
     print(f"closed_loop_mhz = {figure(blocks['f_closed_hz'] / 1e6)}")
     print(f"aa_r_ohm = {figure(blocks['aa_r_ohm'])}")
     for name in ("hq_k1", "hq_k4", "hq_k6", "hq_k5", "hq_k3"):
-        integrating = capacitors.EXTRACTED_NETS[name][0]
+        integrating = capacitors.EXTRACTED_NETS["hq"][name][0]
         print(f"{name}_ratio = {high_q[name] / designed[integrating]:.5f}")
     print(f"cpu_s = {figure(blocks_cpu + filter_cpu)}")
 

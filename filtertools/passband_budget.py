@@ -73,7 +73,7 @@ def pole_pairs(network, gain_db):
 
 def high_q_loss(values, gain_db, frequencies=TONES_HZ):
     """Finite-gain loss of biquad_hq alone, the reference of its own row, in dB."""
-    normalized = capacitors.normalized(capacitors.high_q_network(values))
+    normalized = capacitors.normalized(capacitors.alone_network("hq", values))
     output = normalized.names().index("hq2")
     finite, _ = response(normalized, frequencies, capacitors.FS, amplifier_gain(gain_db))
     ideal, _ = response(normalized, frequencies, capacitors.FS)
