@@ -215,3 +215,102 @@ of freedom, so the two spreads do not differ at this sample size. Without mismat
 netlists give 0.000 mV. The same run on commit ded04fb, with the earlier 160 uA tail, gave 1.74 and 2.08 mV.
 A sample of one netlist is not the same draw as the sample of the same seed in the other, because the devices
 are numbered differently, so only the spreads can be compared.
+
+# section1 layout
+
+The first-order section (section1, with s1_core, its OTA and its CMFB) is drawn on the plan of biquad_hq by
+layout/section1.tcl. The script places the OTA cell once, draws s1_core's switches and its one capacitor array,
+and wires them on its own tracks and spines with the procedures of layout/tracks.tcl. `make layout` writes
+build/layout/section1.gds after the OTA cell, and `make layout-plot` redraws the picture.
+
+![section1 layout](section1_layout.png)
+
+## Floorplan
+
+The block is 195.2 um wide and 278.7 um tall (54,404 um2). Its halves are mirror images about x = 0, the P half
+at x < 0, with every net swapped for its partner (vg_p for vg_n, sum_p for sum_n, c2_p, c3_p, outp, and inn for
+inp). Eight rows are stacked from the bottom up, each with its routing channel above it.
+
+| Rows (bottom up) | Contents |
+|---|---|
+| 0 | NMOS switches of C2, C3 and the summing node, the virtual-ground switch outermost |
+| 1 | PMOS switches of C2 and C3 |
+| 2 | Edge row with the CA and C3 rectangles |
+| 3 to 6 | Capacitor array, two unit rows inside a ring of dummies |
+| 7 | OTA cell, as OTA and CMFB |
+
+The cell is placed as in biquad_hq, and its ports keep their names but for out_p and out_n, which become outp
+and outn. The C2 and C3 switches are the transmission gates of the schematic, each drawn as its NMOS in row 0
+and its PMOS in row 1.
+
+## Capacitor array
+
+CA, C2 and C1 share one array of 50 fF units (4.85 x 4.85 um), two unit rows inside a ring of dummy units whose
+plates both sit on vss. P and N units alternate along each row and in each column. The table gives the array as
+drawn, seen from above, with D for a dummy and the two ring rows left out.
+
+| Row | | | | | | | | | | | | | | |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| upper | D | C2 n | CA p | CA n | CA p | CA n | C1 p | C1 n | CA p | CA n | CA p | CA n | C2 p | D |
+| lower | D | C2 p | CA n | CA p | CA n | CA p | CA n | CA p | CA n | CA p | CA n | CA p | C2 n | D |
+
+C2's two units of each half share one column, so its centroid lies on the axis. C1 is one unit a half and sits
+next to the axis, 4.86 um from it. CA has nine units a half, so the halves cannot hold equal numbers of its P
+units, and in this order the centroid of CA p lies 0.54 um right of the axis and that of CA n 0.54 um left.
+
+The rectangles sit in the edge row below the array, CA (12.862 x 2.945 um) next to the axis and C3 (16.583 x 2.789
+um) outward, P on the left and its mirror on the right. The script reads their sizes from the capacitor block of
+spice/s1_core.spice, so a new block written by the capacitor script reaches the layout at the next `make layout`.
+Every MIM has its top plate on the virtual ground (CA, C1) or the summing node (C2, C3).
+
+## Track plan
+
+The tracks follow the plan of biquad_hq. The virtual ground and the summing node lie between two vss shields, in
+the order vg, sum, and the outputs come last. The P half takes both inputs, C1 on inp and C2's switches on inn,
+so inn has its spine in the left field and inp in the right, and the two cross the axis in the channel above the
+upper unit row. Every pair crosses the axis twice. The vss spines run on up to the shields above the vss track
+of the top channel, which they would not otherwise reach (design-failure note on floating shields in the top
+channel).
+
+## Results
+
+The checks below are from the drawn and extracted block of commit 4f90864, with the OTA cell of that commit.
+DRC and LVS come from `signoff run signoff/section1.toml --only drc,lvs`, the netlist from `signoff extract
+signoff/section1.toml section1`, and the rows from `signoff sim signoff/section1.toml s1_response --corner C` at
+each corner.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | 0 errors |
+| DRC, Magic's full rules | 0 errors |
+| LVS | match |
+| Capacitors between nets in Magic's netlist, summed | 3290 fF |
+| Magic's netlist | 136 transistors (12 of them shorted dummies) and 64 MIMs, 49 transistors after merge_fingers |
+| Extracted ratios to CA at tt, P and N half | C1 -0.35% and -0.41%, C2 +0.57% and +0.58%, C3 +0.11% and +0.12% |
+| s1_gain, four corners | +0.026 to +0.058 dB (limit -0.2 to 0.2 dB) |
+| ripple_imbalance | 76.5 aF (limit 100 aF) |
+
+The gain at each corner, measured less the charge model, from 125 to 500 kHz:
+
+| Corner | 125 kHz | 250 kHz | 375 kHz | 500 kHz |
+|---|---|---|---|---|
+| tt | +0.029 dB | +0.034 dB | +0.046 dB | +0.050 dB |
+| ss_hot | +0.026 dB | +0.032 dB | +0.043 dB | +0.058 dB |
+| ss_cold | +0.031 dB | +0.036 dB | +0.047 dB | +0.053 dB |
+| ff_cold | +0.036 dB | +0.042 dB | +0.048 dB | +0.048 dB |
+
+The largest differences between the halves' couplings to the ripple, P less N, read from Magic's netlist as the bench reads them, are the same at every corner:
+
+| Nets | P less N |
+|---|---|
+| vss to vg | -76.5 aF |
+| vss to the summing node | +22.8 aF |
+| vss to the folding nodes | -7.0 aF |
+| vdd to the folding nodes | +6.4 aF |
+| vdd to vg | +3.1 aF |
+| vss to inp, inn (inputs, not in the figure) | -44.1 aF |
+| vss to outp, outn (outputs, not in the figure) | -160.0 aF |
+
+The halves are mirror images except where a pair crosses the axis, one net on met2 under the other's met4, and in
+the OTA cell's ABBA input pair, so the differences arise there. Each output carries 222 fF of wiring, against the 13 fF of wire load
+that the schematic assumed, and the s1_response bench simulates the extracted netlist with it.
