@@ -72,6 +72,10 @@ set outputs {outp outn}
 # clocks outermost
 channels $rows
 spines {vg_p sum_p vss outp inn c2_p c3_p vcmo vcmi vbcm vbn vbnc vbp vbpc vbt vdd p1e p2e p1 p1b p2 p2b} {}
+
+# vg_p passes under vg_n at its first crossing, so that the channels offset the OTA cell's own difference in
+# coupling to vss (vg_p 39 aF less than vg_n) instead of doubling it
+start_under vg_p
 draw_tracks
 draw_spines
 

@@ -364,6 +364,9 @@ proc swap {net left right y_left y_right x} {
     track $x2 $right $y_right
 }
 
+# start a pair on the other layer: the P net passes under its partner at its first crossing
+proc start_under {net} {set ::crossings([lsort [list $net [other $net]]]) 1}
+
 # the crossings sit on the axis, which every riser that reaches the twisted tracks must leave free
 proc crossing_room {r} {
     set lowest 1e9
