@@ -272,9 +272,14 @@ upper unit row. Every pair crosses the axis twice. The vss spines run on up to t
 of the top channel, which they would not otherwise reach (design-failure note on floating shields in the top
 channel).
 
+The OTA cell alone, extracted by Magic, couples 39.3 aF less from vss to vg_p than to vg_n, and with the crossing
+order of biquad_hq the section's channels added as much again, so that the block read -76.5 aF (commit 4f90864).
+vg_p therefore passes under vg_n on met2 at its first crossing and bridges it on met4 at the second, which
+brings the block to -1.9 aF.
+
 ## Results
 
-The checks below are from the drawn and extracted block of commit 4f90864, with the OTA cell of that commit.
+The checks below are from the drawn and extracted block of commit e350f69, with the OTA cell of that commit.
 DRC and LVS come from `signoff run signoff/section1.toml --only drc,lvs`, the netlist from `signoff extract
 signoff/section1.toml section1`, and the rows from `signoff sim signoff/section1.toml s1_response --corner C` at
 each corner.
@@ -286,28 +291,29 @@ each corner.
 | LVS | match |
 | Capacitors between nets in Magic's netlist, summed | 3290 fF |
 | Magic's netlist | 136 transistors (12 of them shorted dummies) and 64 MIMs, 49 transistors after merge_fingers |
-| Extracted ratios to CA at tt, P and N half | C1 -0.35% and -0.41%, C2 +0.57% and +0.58%, C3 +0.11% and +0.12% |
+| Extracted ratios to CA at tt, P and N half | C1 -0.10% and -0.17%, C2 +0.58% and +0.59%, C3 +0.12% and +0.13% |
 | s1_gain, four corners | +0.026 to +0.058 dB (limit -0.2 to 0.2 dB) |
-| ripple_imbalance | 76.5 aF (limit 100 aF) |
+| ripple_imbalance | 22.8 aF (limit 100 aF) |
 
 The gain at each corner, measured less the charge model, from 125 to 500 kHz:
 
 | Corner | 125 kHz | 250 kHz | 375 kHz | 500 kHz |
 |---|---|---|---|---|
-| tt | +0.029 dB | +0.034 dB | +0.046 dB | +0.050 dB |
-| ss_hot | +0.026 dB | +0.032 dB | +0.043 dB | +0.058 dB |
-| ss_cold | +0.031 dB | +0.036 dB | +0.047 dB | +0.053 dB |
-| ff_cold | +0.036 dB | +0.042 dB | +0.048 dB | +0.048 dB |
+| tt | +0.029 dB | +0.035 dB | +0.046 dB | +0.051 dB |
+| ss_hot | +0.026 dB | +0.032 dB | +0.044 dB | +0.058 dB |
+| ss_cold | +0.032 dB | +0.036 dB | +0.047 dB | +0.054 dB |
+| ff_cold | +0.037 dB | +0.042 dB | +0.048 dB | +0.050 dB |
 
 The largest differences between the halves' couplings to the ripple, P less N, read from Magic's netlist as the bench reads them, are the same at every corner:
 
 | Nets | P less N |
 |---|---|
-| vss to vg | -76.5 aF |
 | vss to the summing node | +22.8 aF |
 | vss to the folding nodes | -7.0 aF |
 | vdd to the folding nodes | +6.4 aF |
 | vdd to vg | +3.1 aF |
+| p1 to vg | +2.1 aF |
+| vss to vg | -1.9 aF |
 | vss to inp, inn (inputs, not in the figure) | -44.1 aF |
 | vss to outp, outn (outputs, not in the figure) | -160.0 aF |
 
