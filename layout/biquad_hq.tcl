@@ -10,7 +10,8 @@ snap internal
 partners {vg1_p vg1_n vg2_p vg2_n o1_p o1_n outp outn inn inp k1_p k1_n k4_p k4_n k5_p k5_n
     sum1_p sum1_n sum2_p sum2_n}
 
-# the OTA cell (layout/ota.tcl) with its ports, centred on the axis; its nets take the names of this level
+# the OTA cell (layout/ota.tcl) with its ports, centred on the axis; its nets take the names of this level,
+# and a port named {} is left unconnected (the folding nodes)
 set ota_ports {}
 set ports_file [open $out/ota.ports]
 foreach line [split [string trim [read $ports_file]] \n] {
@@ -32,6 +33,7 @@ proc placed_cell {y name names} {
     foreach port $::ota_ports {
         lassign $port net x py
         if {[dict exists $names $net]} {set net [dict get $names $net]}
+        if {$net eq ""} continue
         pin $net $x [expr {$y + $py - 0.3}]
     }
     return [expr {$y + $::ota_height}]
@@ -65,11 +67,11 @@ set array2_bottom [list $dummy [list {*}$unit vg2_n outn] $dummy]
 set array2_edge {{cap cb 10.0 3.167 vg2_p outp} {cap k5 7.304 3.612 sum2_p k5_p}}
 
 set rows [list \
-    cell {ota2 {vg_p vg2_p vg_n vg2_n out_p outp out_n outn}} \
+    cell {ota2 {vg_p vg2_p vg_n vg2_n out_p outp out_n outn fold_p {} fold_n {}}} \
     cap $ring2 cap $array2_bottom cap $array2_top cap $ring2 cap $array2_edge \
     n $switch_n p $switch_p \
     cap $array1_edge cap $ring1 cap $array1_bottom cap $array1_top cap $ring1 \
-    cell {ota1 {vg_p vg1_p vg_n vg1_n out_p o1_p out_n o1_n}}]
+    cell {ota1 {vg_p vg1_p vg_n vg1_n out_p o1_p out_n o1_n fold_p {} fold_n {}}}]
 
 # track order in a channel, counted from the row: clocks first, so that their risers cross nothing, then
 # the other nets without a partner, and above them the P and N nets, the virtual grounds and summing nodes

@@ -87,7 +87,8 @@ set outputs {out_p out_n}
 
 # rows from the bottom up, then the spines, inputs innermost and clocks outermost; every port's spine
 # runs up to the top edge, where the level above takes it
-set ports {vg_p vg_n out_p out_n vcmo vbcm vbn vbnc vbp vbpc vbt vdd vss p1 p1b p2 p2b}
+# The folding nodes are ports too, for the trim currents of the first OTA in biquad_lq.
+set ports {vg_p vg_n out_p out_n fold_p fold_n vcmo vbcm vbn vbnc vbp vbpc vbt vdd vss p1 p1b p2 p2b}
 set top [channels [list p $load p $input n $sinks cap $caps]]
 set top [g [expr {$top + 0.6}]]
 set field [spines {vg_p vss fold_p out_p rt_p rb_p cmfb tail vcmo vbcm vbn vbnc vbp vbpc vbt vdd p1 p1b p2 p2b} $ports]
