@@ -48,27 +48,34 @@ plots: setup
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_response.py --build build/signoff --output doc/response.png
 
-# biquad_hq drawn from the kit's device generators, into build/layout
+# the OTA cell, biquad_hq and biquad_lq drawn from the kit's device generators, into build/layout
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/ota.gds build/layout/ota.ports build/layout/biquad_hq.gds
+	rm -f build/layout/ota.gds build/layout/ota.ports build/layout/biquad_hq.gds build/layout/biquad_lq.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl </dev/null > build/layout/ota.log 2>&1
 	grep '^ota' build/layout/ota.log
 	test -s build/layout/ota.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/biquad_hq.tcl </dev/null > build/layout/magic.log 2>&1
 	grep '^biquad_hq' build/layout/magic.log
 	test -s build/layout/biquad_hq.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/biquad_lq.tcl </dev/null > build/layout/biquad_lq.log 2>&1
+	grep '^biquad_lq' build/layout/biquad_lq.log
+	test -s build/layout/biquad_lq.gds
 
-# biquad_hq as Magic extracts it, then with its parallel fingers merged into multi-finger devices, into build/extracted
+# biquad_hq and biquad_lq as Magic extracts them, then with their parallel fingers merged into multi-finger devices, into build/extracted
 extract: layout
 	rm -f build/extracted/biquad_hq.spice build/extracted/biquad_hq_merged.spice
 	signoff extract signoff/biquad_hq.toml biquad_hq
 	$(PYTHON) -m filtertools.merge_fingers build/extracted/biquad_hq.spice build/extracted/biquad_hq_merged.spice
+	rm -f build/extracted/biquad_lq.spice build/extracted/biquad_lq_merged.spice
+	signoff extract signoff/biquad_lq.toml biquad_lq
+	$(PYTHON) -m filtertools.merge_fingers build/extracted/biquad_lq.spice build/extracted/biquad_lq_merged.spice
 
-# pictures of the drawn biquad_hq and its OTA cell, rendered by KLayout's Python module
+# pictures of the drawn biquad_hq, biquad_lq and the OTA cell, rendered by KLayout's Python module
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py --gds build/layout/biquad_hq.gds --output doc/biquad_hq_layout.png
 	$(PYTHON_EXE) scripts/plot_layout.py --gds build/layout/ota.gds --output doc/ota_layout.png --width 480
+	$(PYTHON_EXE) scripts/plot_layout.py --gds build/layout/biquad_lq.gds --output doc/biquad_lq_layout.png
 
 # offset spread of one OTA over 8 mismatch samples, schematic against the drawn OTA
 ota-offset: layout
