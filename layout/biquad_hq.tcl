@@ -10,34 +10,8 @@ snap internal
 partners {vg1_p vg1_n vg2_p vg2_n o1_p o1_n outp outn inn inp k1_p k1_n k4_p k4_n k5_p k5_n
     sum1_p sum1_n sum2_p sum2_n}
 
-# the OTA cell (layout/ota.tcl) with its ports, centred on the axis; its nets take the names of this level,
-# and a port named {} is left unconnected (the folding nodes)
-set ota_ports {}
-set ports_file [open $out/ota.ports]
-foreach line [split [string trim [read $ports_file]] \n] {
-    lassign $line net x y
-    if {$net eq "size"} {
-        set ota_half $x
-        set ota_height $y
-    } else {
-        lappend ota_ports [list $net $x $y]
-    }
-}
-close $ports_file
-proc placed_cell {y name names} {
-    getcell ota child 0 0 parent 0um [g $y]um
-    identify $name
-    set ::extent($::row) $::ota_half
-
-    # each port's riser starts 0.3 um down its spine, inside the cell
-    foreach port $::ota_ports {
-        lassign $port net x py
-        if {[dict exists $names $net]} {set net [dict get $names $net]}
-        if {$net eq ""} continue
-        pin $net $x [expr {$y + $py - 0.3}]
-    }
-    return [expr {$y + $::ota_height}]
-}
+# read the OTA cell of layout/ota.tcl
+read_ota $out
 
 # switch rows: signal switches near the axis, virtual-ground switches outermost next to their spines
 set switch_n {
@@ -103,13 +77,7 @@ set outputs {o1_p o1_n outp outn}
 # first virtual ground sees both second outputs alike
 proc reach_more {r net} {
     if {$net ni {outp outn}} {return {}}
-    set vg [expr {$net eq "outp" ? "vg1_p" : "vg1_n"}]
-    set x [lindex $::spines($vg) 0]
-    set ty [level $r $net $x]
-    if {$ty > $::low($vg) && $ty < $::high($vg)} {
-        return [list [expr {-$x - ($x > 0 ? 0.8 : -0.8)}]]
-    }
-    return {}
+    across $r $net [expr {$net eq "outp" ? "vg1_p" : "vg1_n"}]
 }
 
 # rows, channels and spines: inner to outer, with vss shielding the virtual grounds and summing nodes,
@@ -120,20 +88,8 @@ spines {vg1_p sum1_p vss sum2_p vg2_p vss outp o1_p inn k1_p k4_p k5_p vcmo vcmi
 draw_tracks
 draw_spines
 
-# label the ports on met4 at the top of a spine, or on a track's left end
-foreach net {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss} {
-    if {[info exists spines($net)]} {
-        set x [lindex $spines($net) 0]
-        set ly [expr {$high($net) + 0.1}]
-        box [g [expr {$x - 0.2}]]um [g $ly]um [g [expr {$x + 0.2}]]um [g [expr {$ly + 0.1}]]um
-        label $net c met4
-    } else {
-        lassign $track_end($net) x ty
-        box [g [expr {$x - 0.2}]]um [g [expr {$ty - 0.15}]]um [g $x]um [g [expr {$ty + 0.15}]]um
-        label $net c met3
-    }
-    port make
-}
+# label the ports
+label_ports {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss}
 
 # write the GDS
 select top cell

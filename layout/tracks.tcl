@@ -457,3 +457,65 @@ proc draw_spines {{ports {}} {top 0}} {
         foreach x $::spines($net) {riser $x [expr {$::low($net) - 0.25}] $high}
     }
 }
+
+# read the OTA cell's size and ports, as layout/ota.tcl lists them
+proc read_ota {folder} {
+    set ::ota_ports {}
+    set file [open $folder/ota.ports]
+    foreach line [split [string trim [read $file]] \n] {
+        lassign $line net x y
+        if {$net eq "size"} {
+            set ::ota_half $x
+            set ::ota_height $y
+        } else {
+            lappend ::ota_ports [list $net $x $y]
+        }
+    }
+    close $file
+}
+
+# place the OTA cell on the axis with its ports renamed; a port renamed {} stays unconnected
+# Each port's riser starts 0.3 um down its spine, inside the cell.
+proc placed_cell {y name names} {
+    getcell ota child 0 0 parent 0um [g $y]um
+    identify $name
+    set ::extent($::row) $::ota_half
+    foreach port $::ota_ports {
+        lassign $port net x py
+        if {[dict exists $names $net]} {set net [dict get $names $net]}
+        if {$net eq ""} continue
+        pin $net $x [expr {$y + $py - 0.3}]
+    }
+    return [expr {$y + $::ota_height}]
+}
+
+# the place beyond the other half's spine of a net, for a track that crosses its own half's spine
+proc across {r net spine} {
+    set x [lindex $::spines($spine) 0]
+    set ty [level $r $net $x]
+    if {$ty > $::low($spine) && $ty < $::high($spine)} {
+        return [list [expr {-$x - ($x > 0 ? 0.8 : -0.8)}]]
+    }
+    return {}
+}
+
+# label the ports on met4 at the top of a spine, or on met3 at a track's left end
+# A track wholly in the right half starts there, at the height that the net takes in that half.
+proc label_ports {nets} {
+    foreach net $nets {
+        if {[info exists ::spines($net)]} {
+            set x [lindex $::spines($net) 0]
+            set ly [expr {$::high($net) + 0.1}]
+            box [g [expr {$x - 0.2}]]um [g $ly]um [g [expr {$x + 0.2}]]um [g [expr {$ly + 0.1}]]um
+            label $net c met4
+        } else {
+            set x [lindex $::track_end($net) 0]
+            for {set r 0} {$r < $::rows_total} {incr r} {
+                if {[dict exists $::tracks($r) $net]} {set ty [level $r $net $x]}
+            }
+            box [g [expr {$x - 0.2}]]um [g [expr {$ty - 0.15}]]um [g $x]um [g [expr {$ty + 0.15}]]um
+            label $net c met3
+        }
+        port make
+    }
+}
