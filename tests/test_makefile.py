@@ -36,3 +36,18 @@ def test_the_response_runs_passband_then_stopband_at_typical(tmp_path):
     passband = position(lines, "passband --corner tt")
     stopband = position(lines, "stopband --corner tt")
     assert passband < stopband
+
+
+def test_the_extraction_draws_and_merges_biquad_lq_after_the_ota_cell(tmp_path):
+    lines = dry_run("extract", tmp_path)
+    cell = position(lines, "layout/ota.tcl")
+    drawn = position(lines, "layout/biquad_lq.tcl")
+    checked = position(lines, "test -s build/layout/biquad_lq.gds")
+    extracted = position(lines, "signoff extract signoff/biquad_lq.toml biquad_lq")
+    merged = position(lines, "merge_fingers build/extracted/biquad_lq.spice")
+    assert cell < drawn < checked < extracted < merged
+
+
+def test_the_layout_pictures_include_biquad_lq(tmp_path):
+    lines = dry_run("layout-plot", tmp_path)
+    assert position(lines, "layout/biquad_lq.tcl") < position(lines, "--output doc/biquad_lq_layout.png")

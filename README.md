@@ -222,8 +222,10 @@ the kit's KLayout deck and in Magic's full rules and matches its schematic in LV
 it, with the hq_response bench simulating its extracted netlist alone at the four corners: its gain at 125 to
 500 kHz against its charge model (hq_gain), its K6 to CA ratio as extracted (k6_ratio) and the largest
 difference between the halves' couplings to the supply, biases, clocks and references (ripple_imbalance), the
-last two rows of the project's own. The biquad_hq layout document gives the floorplan, the cell, the arrays,
-the track plan and the extracted figures.
+last two rows of the project's own. biquad_lq is drawn the same way (layout/biquad_lq.tcl), with the trim inputs
+on its first OTA's folding nodes, and signoff/biquad_lq.toml judges it alone with the lq_response bench (lq_gain
+and ripple_imbalance). The layout document gives the floorplan, the cell, the arrays, the track plan and
+the extracted figures of both blocks.
 
 The filter's rows run on the same extraction with the parallel fingers of each device merged into one
 multi-finger device (`make extract`, python3 -m filtertools.merge_fingers, into build/extracted). A drawn finger
@@ -263,7 +265,7 @@ integrator.
 | model/ | the real-number SystemVerilog model of the cascade |
 | rtl/ | the trim register in SystemVerilog |
 | flow/ | the stock OpenROAD flow's settings and the trim register's SDC |
-| layout/ | the Magic script that draws biquad_hq |
+| layout/ | the Magic scripts that draw the OTA cell, biquad_hq and biquad_lq, and their shared track procedures |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | tests/ | unit tests, test inputs in tests/cases and planted faults in tests/faults |
 | doc/ | design review, design notes, the layout and failures met on the way |

@@ -178,8 +178,8 @@ The model's response at typical parameters (`make model-response`, doc/model.md)
 
 ![biquad_hq layout](biquad_hq_layout.png)
 
-biquad_hq is 221.2 by 517.4 um, clean in DRC and matched in LVS (biquad_hq layout). The rest of the filter is not
-drawn.
+biquad_hq is 221.2 by 517.4 um and biquad_lq 223.2 by 522.1 um, each clean in DRC and matched in LVS (Layout).
+The rest of the filter is not drawn.
 
 ## Not yet met
 

@@ -1,12 +1,14 @@
-# biquad_hq layout
+# Layout
 
 The high-Q biquad (biquad_hq, with hq_core, both OTAs and both CMFBs) is drawn in Magic from the kit's device
 generators (magic::gencell with the sky130 procedures) by two scripts. layout/ota.tcl draws one OTA with its CMFB
 as a cell of its own, and layout/biquad_hq.tcl places that cell twice, draws hq_core's switches and capacitor
 arrays, and wires everything. Both scripts source layout/tracks.tcl, which holds the shared procedures for
-devices, rows, channels, tracks and spines. Each script places its own rows and names its own tracks. You build
-both cells with `make layout`, which writes build/layout/ota.gds, build/layout/ota.ports and
-build/layout/biquad_hq.gds, and you redraw the pictures with `make layout-plot`. The GDS is never committed, and
+devices, rows, channels, tracks and spines, for placing the OTA cell and for labelling the ports. Each script
+places its own rows and names its own tracks. biquad_lq is drawn the same way by layout/biquad_lq.tcl (see
+biquad_lq below). You build every cell with `make layout`, which writes build/layout/ota.gds,
+build/layout/ota.ports, build/layout/biquad_hq.gds and build/layout/biquad_lq.gds, and you redraw the pictures
+with `make layout-plot`. The GDS is never committed, and
 the extraction is flat.
 
 ![biquad_hq layout](biquad_hq_layout.png)
@@ -28,7 +30,7 @@ routing channel above it.
 
 The cell is placed unflipped, centred on the axis, and its ports take the names of the level above (vg_p
 becomes vg1_p or vg2_p, out_p becomes o1_p or outp). Each port rises on met4 from the cell's top edge to its own
-track in the channel above the cell.
+track in the channel above the cell. biquad_hq leaves the folding nodes (fold_p, fold_n) unconnected.
 
 ## The OTA cell
 
@@ -43,14 +45,16 @@ own channels and its own spines, and every port's spine runs up to the top edge,
 |---|---|
 | vg_p, vg_n | Inverting and non-inverting input (the first or second virtual ground) |
 | out_p, out_n | Outputs |
+| fold_p, fold_n | Folding nodes, under out_p and out_n (the trim inputs of biquad_lq's first OTA) |
 | vbn, vbnc, vbp, vbpc, vbt | Bias lines |
 | vcmo, vbcm | Output common-mode reference and CMFB bias reference |
 | p1, p1b, p2, p2b | Clock phases |
 | vdd, vss | Supply |
 
 Every shared port (a bias, a clock, the supply) has a spine in each field, so it appears twice at the top edge,
-once on each side. The folding nodes, the PMOS sources, the tail, the CMFB node and the refresh capacitor
-plates stay inside the cell.
+once on each side. The PMOS sources, the tail, the CMFB node and the refresh capacitor plates stay inside the
+cell. The folding nodes leave it because biquad_lq's trim DAC feeds them, and biquad_hq leaves both ports
+unconnected.
 
 The input pair is drawn ABBA across the axis, 7 fingers of 10 um a segment, so each device is two segments of
 70 um, the inner two on vg_n and the outer two on vg_p. Every segment sits between two 2-finger dummies whose
@@ -175,7 +179,9 @@ The checks below are from the drawn and extracted block of commit 70a89fa, with 
 | ripple_imbalance | 38.4 aF (limit 100 aF) |
 
 DRC and LVS come from `signoff run signoff/biquad_hq.toml --only drc,lvs`, and the rows from `signoff sim
-signoff/biquad_hq.toml hq_response --corner C` at each corner. The filter's rows on the same extraction,
+signoff/biquad_hq.toml hq_response --corner C` at each corner. With the folding nodes as ports of the OTA cell,
+commit 9c1d4bc is still clean in DRC and matched in LVS, ripple_imbalance is still 38.4 aF, and hq_response at tt
+gave hq_gain +0.036 to +0.092 dB and k6_ratio +0.106% to +0.150% (commits 2d9c366 and 25a2ad6, the same figures). The filter's rows on the same extraction,
 with its fingers merged (`make extract`), gave the following, from `signoff sim signoff/filter.toml BENCH
 --corner tt` on commit 70a89fa and, with the earlier OTA sizes (NMOS cascodes of 24 um, one cmfb sink finger of 4
 um), on commit beb7c2f. The rest of the filter is simulated from its schematics.
@@ -194,6 +200,121 @@ the bias block's new cascode devices, which stay as they were. With those device
 Note that each OTA output carries far more wiring than the 13 fF that the schematic's wire loads assumed. The
 outputs run from the OTAs at the ends of the block to both arrays and to the switches in the middle. The
 hq_response bench simulates the extracted netlist with this load, and hq_gain and k6_ratio are judged on it.
+
+## biquad_lq
+
+![biquad_lq layout](biquad_lq_layout.png)
+
+The low-Q biquad (biquad_lq, with lq_core, both OTAs and both CMFBs) is drawn by layout/biquad_lq.tcl in the
+same way as biquad_hq. It places the OTA cell twice and draws lq_core's switches and capacitor arrays between
+them, with the halves mirrored about x = 0 and every net swapped for its partner. The block is 223.2 um wide and
+522.1 um tall (116,550 um2).
+
+| Rows (bottom up) | Contents |
+|---|---|
+| 0 | OTA cell, as OTA2 and CMFB2 |
+| 1 to 5 | Array 2 (CB, K3, K5), its edge row with the CB, K5 and K6 fractions |
+| 6, 7 | lq_core's NMOS and PMOS switches |
+| 8 to 12 | Array 1 (CA, K4), its edge row with the CA and K1 fractions |
+| 13 | OTA cell, as OTA1 and CMFB1 |
+
+The ports of the block are those of its schematic, each labelled on metal in the top cell. The trim inputs are
+OTA1's folding nodes, which rise from the cell's fold_p and fold_n ports to one short track each in the channel
+above OTA1 and are labelled there on met3. OTA2's folding nodes stay unconnected at this level, as in biquad_hq.
+
+| Port | Net |
+|---|---|
+| inp, inn | Inputs |
+| outp, outn | Outputs (the second integrator) |
+| trimp, trimn | Trim currents, into OTA1's folding nodes under o1_p and o1_n |
+| p1, p1b, p1e, p2, p2b, p2e | Clock phases |
+| vcmo, vcmi | Output and input common-mode references |
+| vbn, vbnc, vbp, vbpc, vbt, vbcm | Bias lines and CMFB bias reference |
+| vdd, vss | Supply |
+
+### Arrays
+
+The arrays follow the rules of biquad_hq's, with three unit columns a half, a dummy column and dummy end rows.
+The single units of K4, K3 and K5 sit side by side on the axis. CA has five units a half, an odd count, so its P
+units' centroid lies 1.12 um left of the axis and its N units' centroid as far right (a fifth of the inner
+column's 5.585 um). CB's four units a half put both centroids on the axis. The tables give the unit rows as
+drawn, seen from above, without the dummy end rows.
+
+Array 1, first integrator (CA top plates on vg1, K4 top plates on sum1):
+
+| Row | | | | | | | | |
+|---|---|---|---|---|---|---|---|---|
+| upper | D | CA p | CA n | K4 p | K4 n | CA p | CA n | D |
+| lower | D | CA n | CA p | CA p | CA n | CA n | CA p | D |
+
+Array 2, second integrator (CB and K3 top plates on vg2, K5 top plates on sum2):
+
+| Row | | | | | | | | |
+|---|---|---|---|---|---|---|---|---|
+| upper | D | CB n | CB p | K3 p | K3 n | CB n | CB p | D |
+| lower | D | CB p | CB n | K5 p | K5 n | CB p | CB n | D |
+
+The edge rows hold the rectangles, P on the left and its mirror on the right, outward from the axis: CA and K1
+at the lower edge of array 1, CB, K5 and K6 at the upper edge of array 2, both facing the switches. K5 and K6
+are switched into sum2, so their top plates are on the summing node, while K3's and CB's are on vg2.
+
+| Capacitor | Drawn, each half |
+|---|---|
+| CA | 5 units and 11.768 x 3.014 um |
+| K1 | 10.908 x 3.08 um |
+| K4 | 1 unit |
+| CB | 4 units and 8.429 x 3.378 um |
+| K5 | 1 unit and 11.573 x 3.028 um |
+| K6 | 9.809 x 3.188 um |
+| K3 | 1 unit |
+
+### Tracks
+
+The track plan is biquad_hq's, with the same ranks and the same vss shields round vg1, sum1, sum2 and vg2. The
+k6_p spine runs beside k5_p's, outside the shields, and the second outputs' tracks run across both vg1 spines
+where they cross one. The trim tracks hold one riser each, so they do not cross the axis.
+
+### Results
+
+The checks below come from the drawn and extracted block of commit 9c1d4bc, and the rows from commit 25a2ad6,
+whose GDS and extracted netlist are the same.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | 0 errors |
+| DRC, Magic's full rules | 0 errors |
+| LVS | match |
+| Capacitors between nets in Magic's netlist, summed | 6583 fF |
+| Magic's netlist | 272 transistors (24 of them shorted dummies) and 82 MIMs, 98 transistors after merge_fingers |
+| lq_gain, four corners | -0.132 to -0.011 dB (limit -0.2 to 0.2 dB) |
+| ripple_imbalance | 27.0 aF, vss to vg2 (limit 100 aF) |
+
+DRC and LVS come from `signoff run signoff/biquad_lq.toml --only drc,lvs`, and the rows from `signoff sim
+signoff/biquad_lq.toml lq_response --corner C` at each corner.
+
+| Corner | lq_gain, 125 / 250 / 375 / 500 kHz |
+|---|---|
+| tt | -0.113 / -0.111 / -0.078 / -0.024 dB |
+| ss_hot | -0.101 / -0.099 / -0.071 / -0.019 dB |
+| ss_cold | -0.130 / -0.120 / -0.015 / -0.011 dB |
+| ff_cold | -0.132 / -0.130 / -0.089 / -0.034 dB |
+
+The ratios as extracted at cap typ, from `python3 -m filtertools.capacitors --extracted
+build/extracted/biquad_lq.spice --section lq`, are within 0.04% of design for K1 and K5 and 0.28 to 0.31% high
+for K6 and K3, and K4 is 0.64 to 0.66% high in each half. K4 is a single unit, whose own fringe between its
+plates (3.0 fF) is a larger share of it than of CA, which holds a long rectangle. The DC gain goes as K1 to K4,
+so this ratio alone lowers the DC gain by about 0.056 dB (worked out from the ratios, not simulated apart).
+
+The largest differences between the halves' couplings to the ripple, from the same extraction:
+
+| Nets | P less N |
+|---|---|
+| vss to vg2 | -27.0 aF |
+| vss to the folding nodes, each OTA (trimp and trimn for OTA1) | -7.0, -6.9 aF |
+| vdd to the folding nodes, each OTA | +6.4 aF |
+| vss to vg1 | -5.4 aF |
+| vdd to vg1, vg2 | +3.1 aF |
+| p1 to vg1, vg2 | +2.1 aF |
 
 ## Offset spread of the drawn OTA
 
