@@ -30,8 +30,8 @@ set switch_p {
 }
 
 # capacitor arrays, unit rows from the axis outward with a dummy column and dummy end rows
-# CA has five units a half, so its P and N centroids lie a fifth of a column offset off the axis; the
-# single K4, K3 and K5 units sit side by side on the axis.
+# CA has five units a half, so its P and N centroids lie off the axis by a fifth of the inner column's
+# distance from it; the single K4, K3 and K5 units sit side by side on the axis.
 set unit {cap unit 4.85 4.85}
 set dummy [list {*}$unit vss vss]
 set ring [lrepeat 4 $dummy]
@@ -42,6 +42,7 @@ set array2_top [list [list {*}$unit vg2_p inn] [list {*}$unit vg2_p outp] [list 
 set array2_bottom [list [list {*}$unit sum2_p k5_p] [list {*}$unit vg2_n outn] [list {*}$unit vg2_p outp] $dummy]
 set array2_edge {{cap cb 8.429 3.378 vg2_p outp} {cap k5 11.573 3.028 sum2_p k5_p} {cap k6 9.809 3.188 sum2_p k6_p}}
 
+# rows from the bottom up
 set rows [list \
     cell {ota2 {vg_p vg2_p vg_n vg2_n out_p outp out_n outn fold_p {} fold_n {}}} \
     cap $ring cap $array2_bottom cap $array2_top cap $ring cap $array2_edge \
