@@ -10,8 +10,8 @@ snap internal
 partners {vg1_p vg1_n vg2_p vg2_n o1_p o1_n outp outn inn inp k1_p k1_n k4_p k4_n k5_p k5_n
     sum1_p sum1_n sum2_p sum2_n}
 
-# the OTA cell (layout/ota.tcl), centred on the axis; its nets take the names of this level
-read_ota_ports $out/ota.ports
+# read the OTA cell of layout/ota.tcl
+read_ota $out
 
 # switch rows: signal switches near the axis, virtual-ground switches outermost next to their spines
 set switch_n {
@@ -41,11 +41,11 @@ set array2_bottom [list $dummy [list {*}$unit vg2_n outn] $dummy]
 set array2_edge {{cap cb 10.0 3.167 vg2_p outp} {cap k5 7.304 3.612 sum2_p k5_p}}
 
 set rows [list \
-    cell {ota2 {vg_p vg2_p vg_n vg2_n out_p outp out_n outn}} \
+    cell {ota2 {vg_p vg2_p vg_n vg2_n out_p outp out_n outn fold_p {} fold_n {}}} \
     cap $ring2 cap $array2_bottom cap $array2_top cap $ring2 cap $array2_edge \
     n $switch_n p $switch_p \
     cap $array1_edge cap $ring1 cap $array1_bottom cap $array1_top cap $ring1 \
-    cell {ota1 {vg_p vg1_p vg_n vg1_n out_p o1_p out_n o1_n}}]
+    cell {ota1 {vg_p vg1_p vg_n vg1_n out_p o1_p out_n o1_n fold_p {} fold_n {}}}]
 
 # track order in a channel, counted from the row: clocks first, so that their risers cross nothing, then
 # the other nets without a partner, and above them the P and N nets, the virtual grounds and summing nodes
@@ -72,13 +72,7 @@ set outputs {o1_p o1_n outp outn}
 # first virtual ground sees both second outputs alike
 proc reach_more {r net} {
     if {$net ni {outp outn}} {return {}}
-    set vg [expr {$net eq "outp" ? "vg1_p" : "vg1_n"}]
-    set x [lindex $::spines($vg) 0]
-    set ty [level $r $net $x]
-    if {$ty > $::low($vg) && $ty < $::high($vg)} {
-        return [list [expr {-$x - ($x > 0 ? 0.8 : -0.8)}]]
-    }
-    return {}
+    across $r $net [expr {$net eq "outp" ? "vg1_p" : "vg1_n"}]
 }
 
 # rows, channels and spines: inner to outer, with vss shielding the virtual grounds and summing nodes,
@@ -89,6 +83,12 @@ spines {vg1_p sum1_p vss sum2_p vg2_p vss outp o1_p inn k1_p k4_p k5_p vcmo vcmi
 draw_tracks
 draw_spines
 
-# port labels and the GDS
-finish biquad_hq {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss}
+# label the ports
+label_ports {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss}
+
+# write the GDS
+select top cell
+lassign [box size] width height
+puts "biquad_hq: [magic::i2u $width] x [magic::i2u $height] um, [array size spines] spines"
+gds write $out/biquad_hq.gds
 quit -noprompt

@@ -10,7 +10,7 @@ snap internal
 partners {vg_p vg_n outp outn inn inp sum_p sum_n c2_p c2_n c3_p c3_n}
 
 # the OTA cell (layout/ota.tcl), centred on the axis; its nets take the names of this level
-read_ota_ports $out/ota.ports
+read_ota $out
 
 # fractional rectangles, as the schematic's capacitor block gives them
 set schematic [open [file join [file dirname [info script]] .. spice s1_core.spice]]
@@ -51,7 +51,7 @@ set array_edge [list [list cap ca {*}$rectangle(ca) vg_p outp] [list cap c3 {*}$
 set rows [list \
     n $switch_n p $switch_p \
     cap $array_edge cap $ring cap $array_bottom cap $array_top cap $ring \
-    cell {ota {out_p outp out_n outn}}]
+    cell {ota {out_p outp out_n outn fold_p {} fold_n {}}}]
 
 # track order in a channel: above the shared nets and the other P and N nets, the virtual ground and the
 # summing node between two vss shields, and the outputs last
@@ -79,12 +79,12 @@ start_under vg_p
 draw_tracks
 draw_spines
 
-# run the vss spines on to the shields above the top channel's vss track, which they would not reach
-set shield_top [tcl::mathfunc::max {*}[concat {*}[lmap r [array names shield] {set shield($r)}]]]
-if {$shield_top > $high(vss)} {
-    foreach x $spines(vss) {riser $x $high(vss) [expr {$shield_top + 0.25}]}
-}
+# label the ports
+label_ports {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss}
 
-# port labels and the GDS
-finish section1 {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss}
+# write the GDS
+select top cell
+lassign [box size] width height
+puts "section1: [magic::i2u $width] x [magic::i2u $height] um, [array size spines] spines"
+gds write $out/section1.gds
 quit -noprompt

@@ -474,18 +474,25 @@ proc draw_tracks {} {
 }
 
 # draw the spines, up to the given height for the ports
+# The vss spines run on to every shield, which may lie beyond the channels that hold a vss track.
 proc draw_spines {{ports {}} {top 0}} {
+    foreach r [array names ::shield] {
+        foreach ty $::shield($r) {
+            set ::low(vss) [expr {min($::low(vss), $ty)}]
+            set ::high(vss) [expr {max($::high(vss), $ty)}]
+        }
+    }
     foreach net [array names ::spines] {
         set high [expr {$net in $ports ? $top : $::high($net) + 0.25}]
         foreach x $::spines($net) {riser $x [expr {$::low($net) - 0.25}] $high}
     }
 }
 
-# ports of the OTA cell (layout/ota.tcl), as its script lists them, for a level that places it
-proc read_ota_ports {file} {
+# read the OTA cell's size and ports, as layout/ota.tcl lists them
+proc read_ota {folder} {
     set ::ota_ports {}
-    set ports_file [open $file]
-    foreach line [split [string trim [read $ports_file]] \n] {
+    set file [open $folder/ota.ports]
+    foreach line [split [string trim [read $file]] \n] {
         lassign $line net x y
         if {$net eq "size"} {
             set ::ota_half $x
@@ -494,26 +501,37 @@ proc read_ota_ports {file} {
             lappend ::ota_ports [list $net $x $y]
         }
     }
-    close $ports_file
+    close $file
 }
 
-# the OTA cell as a row, centred on the axis, its ports renamed by the dict names
+# place the OTA cell on the axis with its ports renamed; a port renamed {} stays unconnected
+# Each port's riser starts 0.3 um down its spine, inside the cell.
 proc placed_cell {y name names} {
     getcell ota child 0 0 parent 0um [g $y]um
     identify $name
     set ::extent($::row) $::ota_half
-
-    # each port's riser starts 0.3 um down its spine, inside the cell
     foreach port $::ota_ports {
         lassign $port net x py
         if {[dict exists $names $net]} {set net [dict get $names $net]}
+        if {$net eq ""} continue
         pin $net $x [expr {$y + $py - 0.3}]
     }
     return [expr {$y + $::ota_height}]
 }
 
-# label the ports on met4 at the top of a spine, or on a track's left end, and write the GDS
-proc finish {name nets} {
+# the place beyond the other half's spine of a net, for a track that crosses its own half's spine
+proc across {r net spine} {
+    set x [lindex $::spines($spine) 0]
+    set ty [level $r $net $x]
+    if {$ty > $::low($spine) && $ty < $::high($spine)} {
+        return [list [expr {-$x - ($x > 0 ? 0.8 : -0.8)}]]
+    }
+    return {}
+}
+
+# label the ports on met4 at the top of a spine, or on met3 at a track's left end
+# A track wholly in the right half starts there, at the height that the net takes in that half.
+proc label_ports {nets} {
     foreach net $nets {
         if {[info exists ::spines($net)]} {
             set x [lindex $::spines($net) 0]
@@ -521,15 +539,13 @@ proc finish {name nets} {
             box [g [expr {$x - 0.2}]]um [g $ly]um [g [expr {$x + 0.2}]]um [g [expr {$ly + 0.1}]]um
             label $net c met4
         } else {
-            lassign $::track_end($net) x ty
+            set x [lindex $::track_end($net) 0]
+            for {set r 0} {$r < $::rows_total} {incr r} {
+                if {[dict exists $::tracks($r) $net]} {set ty [level $r $net $x]}
+            }
             box [g [expr {$x - 0.2}]]um [g [expr {$ty - 0.15}]]um [g $x]um [g [expr {$ty + 0.15}]]um
             label $net c met3
         }
         port make
     }
-
-    select top cell
-    lassign [box size] width height
-    puts "$name: [magic::i2u $width] x [magic::i2u $height] um, [array size ::spines] spines"
-    gds write $::out/$name.gds
 }
