@@ -1,7 +1,4 @@
-* filter sections and top level
+* filter top level
 
-* sections that no configuration lists as a cell
-* section1 and biquad_hq are listed cells, drawn, so they come extracted from the configuration.
-.include ../spice/lq_core.spice
-.include ../spice/biquad_lq.spice
+* The sections are listed cells, drawn, so they come extracted from the configuration.
 .include ../spice/elliptic_lowpass.spice
