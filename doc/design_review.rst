@@ -307,3 +307,63 @@ Cases from the sign-off's time and the rest of the signal path
        figure printed by CI. The whole filter's simulated time was cut from 1071 to 936 us, 12.6% against the
        20% planned (doc/run-time.md). A slower two-core machine stays a recorded risk.
      - the README's run-time table from a named clean-clone run, and cpu-budget in signoff/pending
+
+Cases from drawing biquad_lq and section1
+-----------------------------------------
+
+These cases came up while biquad_lq and section1 were drawn on the plan of biquad_hq. Each was found by a
+check or in Magic's netlist of the section, and the design-failure notes named below give its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - In section1 inn and inp swap heights on the axis, and both crossed on a met4 bridge. Each crossing took
+       its layer from a count of the pair's crossings, which the rising net raised when it was drawn. In
+       section1 the rising net is inn, which sorts first, so inp read the raised count, and the two were
+       shorted.
+     - blocks LVS and shorts the inputs
+     - Both nets of one crossing take the same crossing number, whichever is drawn first, and one passes on
+       met2 under the other's met4 (design-failure note on both nets of a crossing on met4). biquad_hq's GDS
+       stayed the same on every layer and label.
+     - lvs of section1 and biquad_hq, ``signoff run --only drc,lvs`` on commit 53a9e02, and of all three
+       sections on commit 34d0694
+   * - A vss spine ended at the highest vss track, so the two vss shields above the top channel's vss track
+       floated, in section1's first draft and above OTA1 in biquad_hq and biquad_lq. In biquad_hq the lower
+       one coupled 2.47 fF to each vg1 and 0.47 fF to each o1. LVS ignores a net with no device, and the
+       shields coupled both halves alike.
+     - a floating conductor beside both virtual grounds, unseen by the checks
+     - draw_spines runs every vss spine on to every shield, for every section, since commit 34d0694
+       (design-failure note on floating shields in the top channel). In biquad_hq vss to vg1, P less N, moved
+       from +38.4 to +38.3 aF.
+     - No check fails on a floating net. ``make extract`` on commit 421c40a holds no unnamed net in any
+       section. After the fix, on commit 34d0694, lvs of biquad_hq matched and hq_response at tt gave hq_gain
+       +0.036 to +0.092 dB, k6_ratio +0.108% to +0.152% and ripple_imbalance 38.3 aF
+   * - biquad_lq's trimn port was labelled at the height that the net takes in the left half, but its only
+       track lies in the right half, where it takes the other height of its pair. The label landed beside the
+       metal, and trimn reached none of OTA1's folding-node devices.
+     - blocks the trim in the drawn biquad_lq
+     - A label on a track takes the net's height in the half where the track's left end lies (label_ports,
+       design-failure note on the trim port labelled off its track).
+     - lvs of biquad_lq, ``signoff run signoff/biquad_lq.toml --only drc,lvs`` on commits 9c1d4bc and 34d0694
+   * - With biquad_hq's crossing order, section1's channels added as much vss coupling difference on vg as the
+       OTA cell's own -39.3 aF, and the section read -76.5 aF from vss to vg, P less N (commit 4f90864).
+     - loses margin on the psrr row (76.5 of 100 aF)
+     - vg_p passes under vg_n on met2 at its first crossing and bridges it at the second (start_under,
+       commit e350f69). vss to vg reads -1.9 aF, and the worst pair is vss to the summing node at +22.8 aF.
+     - ripple_imbalance and s1_gain, ``signoff sim signoff/section1.toml s1_response`` at tt, ss_hot, ss_cold
+       and ff_cold on commit e350f69 (22.8 aF, +0.026 to +0.058 dB) and at tt on commit 34d0694 (22.8 aF,
+       +0.029 to +0.051 dB)
+   * - The OTA cell kept its folding nodes inside, but biquad_lq's trim DAC feeds the folding nodes of its
+       first OTA, so a biquad_lq built from the cell had no way to reach them.
+     - blocks the trim in the drawn biquad_lq
+     - fold_p and fold_n are ports of the cell on met4 at its top edge, under out_p and out_n (commit 2d9c366).
+       biquad_lq wires OTA1's to trimp and trimn, every other placement leaves them unconnected, and
+       ripple_imbalance counts trimp and trimn among biquad_lq's pairs.
+     - lvs of biquad_hq on commit 2d9c366 and of all three sections on commit 34d0694, lq_gain and
+       ripple_imbalance from ``signoff sim signoff/biquad_lq.toml lq_response`` at tt on commit 34d0694 (trim
+       DAC at code zero)
