@@ -15,7 +15,9 @@ its own tracks.
 | `make extract` | Magic's netlist of each section from `signoff extract` (build/extracted/NAME.spice), and the same netlist with its parallel fingers merged (NAME_merged.spice) |
 | `make layout-plot` | The pictures in this document |
 
-The GDS is never committed. The extraction is flat and carries capacitance only.
+The GDS is never committed. The extraction is flat and carries capacitance only. The sizes, netlist counts and
+coupling tables below come from `make layout` and `make extract` on commit 421c40a, whose layout scripts are
+those of commit 34d0694, unless a commit is named.
 
 In every section the two halves are mirror images about the vertical axis x = 0. The P half is drawn at x < 0,
 and the N half is the same drawing flipped, with every net swapped for its partner (vg1_p for vg1_n, inn for inp
@@ -114,8 +116,8 @@ there and the matching one in the schematic. Each MOS row has a substrate or wel
 rows a second one along their top, because the 20 um fingers would otherwise reach past the 15 um latch-up
 distance (LU.3). NMOS taps go to vss and NWELL taps to vdd. vss is the only net that taps the substrate.
 
-Magic's extraction of the cell alone couples 39.3 aF less from vss to vg_p than to vg_n. The sections offset
-this difference in their own channels (see section1's track plan).
+Magic's extraction of the cell alone couples 39.3 aF less from vss to vg_p than to vg_n. section1 offsets
+this difference in its own channels (see its tracks).
 
 ## biquad_hq
 
@@ -177,8 +179,7 @@ their bottom-plate strips facing each other.
 
 ### Coupling to the ripple
 
-The largest differences between the halves' couplings, from `make extract` on commit 421c40a, whose layout
-scripts are those of commit 34d0694:
+The largest differences between the halves' couplings:
 
 | Nets | P less N |
 |---|---|
@@ -193,7 +194,7 @@ scripts are those of commit 34d0694:
 The remaining differences come from the crossings, whose met2 and met4 halves see different surroundings in
 different channels.
 
-Up to commit 34d0694 the two vss shields above OTA1 floated. In a build of the same scripts with draw_spines as
+Before commit 34d0694 the two vss shields above OTA1 floated. In a build of the same scripts with draw_spines as
 it was before that commit, the lower shield coupled 2.47 fF to each vg1 and 0.47 fF to each o1, and the upper
 one 1.14 fF to each vg1, with 4.03 fF between the two. With both shields on vss, the coupling from vss to each
 vg1 rises from 91.1 to 94.8 fF and to each o1 from 79.0 to 79.7 fF. vss to vg1 moves from +38.4 to +38.3 aF,
@@ -298,8 +299,7 @@ one. The trim tracks hold one riser each, so they do not cross the axis.
 
 ### Coupling to the ripple
 
-The largest differences between the halves' couplings, from `make extract` on commit 421c40a (the layout of
-commit 34d0694):
+The largest differences between the halves' couplings:
 
 | Nets | P less N |
 |---|---|
@@ -400,8 +400,7 @@ block to -1.9 aF.
 
 ### Coupling to the ripple
 
-The largest differences between the halves' couplings, from `make extract` on commit 421c40a (the layout of
-commit 34d0694):
+The largest differences between the halves' couplings:
 
 | Nets | P less N |
 |---|---|
@@ -450,9 +449,9 @@ s1_response bench simulates the extracted netlist with it.
 
 ## The filter on the drawn sections
 
-Every row of signoff/filter.toml runs on the three extracted sections with their fingers merged
-(build/extracted/NAME_merged.spice), which the configuration lists as drawn cells, and the cmfb and ota_settling
-benches take biquad_lq from it as well. The table gives the passband gain from 125 to 500 kHz at tt as each
+Every row of signoff/filter.toml that simulates a section takes it from its extraction with the fingers merged
+(build/extracted/NAME_merged.spice), because the configuration lists the three sections as drawn cells. This
+includes the cmfb and ota_settling benches, which run biquad_lq alone. The table gives the passband gain from 125 to 500 kHz at tt as each
 section was added, from `signoff sim signoff/filter.toml passband --corner tt`. The CPU time is the user time
 from GNU time. The first two runs were made side by side on the same machine, and so were the last two.
 
@@ -463,8 +462,8 @@ from GNU time. The first two runs were made side by side on the same machine, an
 | biquad_hq, section1 | commit 34d0694 | -0.1301 to +0.0036 dB | 119.3 s |
 | biquad_hq, section1, biquad_lq | commit 421c40a | -0.1709 to -0.0708 dB | 140.1 s |
 
-section1 from its extraction took 7% more CPU than from its schematic, and biquad_lq 17% more. The schematic of
-section1 carries no wire loads in these runs. biquad_lq's schematic still carried its wire loads in the first two
+section1 from its extraction took 7% more CPU than from its schematic, and biquad_lq 17% more. section1's
+schematic in the first run carried no wire loads. biquad_lq's schematic still carried its wire loads in the first two
 runs and none in the third, because they were removed on the branch that drew it. The README's results give the
 figures of every row from the CI run.
 
