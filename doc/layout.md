@@ -7,7 +7,7 @@ layout/biquad_hq.tcl and layout/biquad_lq.tcl) that places the cell, draws the s
 arrays and wires them. All four scripts source layout/tracks.tcl, which holds the shared procedures for devices,
 rows, channels, tracks and spines, for reading and placing the OTA cell (read_ota, placed_cell), for the
 crossings (across, start_under) and for the port labels (label_ports). Each script places its own rows and names
-its own tracks.
+its own tracks. You build and extract them with the targets below.
 
 | Command | Writes |
 |---|---|
