@@ -191,8 +191,9 @@ Cases from the drawn block and the CI budget
      - blocks LVS and every extracted row
      - The leaf cells hold devices only. The loads on their ports are placed in the schematic sections that
        instantiate them, and a load on an inner net is reached through a port (the folding nodes of biquad_lq's
-       output OTA). biquad_hq takes its loads from extraction.
-     - LVS of biquad_hq, the rows of section1 and biquad_lq on the schematic
+       output OTA). biquad_hq takes its loads from extraction. Once section1 and biquad_lq were drawn, their
+       schematics lost these loads too, and every row takes their wiring from extraction as well.
+     - LVS of biquad_hq, and of section1 and biquad_lq on commit 34d0694
    * - The trim register had no clock in the module and no rule between the load from non-volatile storage and
        sle. With sclk and sle idle the code never loads, a load on the rising edge of nv_valid misses a warm
        reset, and a load that follows the level of nv_valid overrides every tester write, so the search sees
