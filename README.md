@@ -102,8 +102,9 @@ make test
 ```
 
 Both commands install the Python packages they need (requirements.txt). CI runs `.ci/run`, which calls
-`make test`, draws and extracts biquad_hq with `make extract`, then runs `signoff run` on the configurations in signoff/ side by side,
-the filter's on every core and biquad_hq's on two, each timed by GNU time, and prints signoff/pending.
+`make test`, draws and extracts the three sections with `make extract`, then runs `signoff run` on the configurations in
+signoff/ side by side, the filter's on every core and each drawn section's on two, each timed by GNU time, and prints
+signoff/pending.
 
 ## Ports
 
@@ -215,27 +216,29 @@ a slower machine. This stands in signoff/pending as cpu-budget.
 
 ## Layout
 
-biquad_hq is drawn in Magic from the kit's device generators (`make layout`, into build/layout). The OTA with
-its CMFB is one cell of its own (layout/ota.tcl, with every device size in one table at its top), placed twice
-by layout/biquad_hq.tcl, and both scripts share the track procedures of layout/tracks.tcl. The block is clean in
-the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS. signoff/biquad_hq.toml judges
-it, with the hq_response bench simulating its extracted netlist alone at the four corners: its gain at 125 to
-500 kHz against its charge model (hq_gain), its K6 to CA ratio as extracted (k6_ratio) and the largest
-difference between the halves' couplings to the supply, biases, clocks and references (ripple_imbalance), the
-last two rows of the project's own. biquad_lq is drawn the same way (layout/biquad_lq.tcl), with the trim inputs
-on its first OTA's folding nodes, and signoff/biquad_lq.toml judges it alone with the lq_response bench (lq_gain
-and ripple_imbalance). The layout document gives the floorplan, the cell, the arrays, the track plan and
-the extracted figures of both blocks.
+The three sections of the signal path are drawn in Magic from the kit's device generators (`make layout`, into
+build/layout). The OTA with its CMFB is one cell of its own (layout/ota.tcl, with every device size in one table at
+its top), and each section has one script that places its arrays, its switches and its OTA cells:
+layout/section1.tcl (one OTA), layout/biquad_hq.tcl and layout/biquad_lq.tcl (two each, with the trim inputs on
+biquad_lq's first OTA's folding nodes). The scripts share the track procedures of layout/tracks.tcl. Each section
+is clean in the kit's KLayout deck and in Magic's full rules and matches its schematic in LVS, and each has its own
+configuration (signoff/section1.toml, signoff/biquad_hq.toml, signoff/biquad_lq.toml) whose bench simulates its
+extracted netlist alone at the four corners: its gain at 125 to 500 kHz against the charge model of its designed
+capacitors with ideal amplifiers (s1_gain, hq_gain, lq_gain) and the largest difference between the halves'
+couplings to the supply, biases, clocks and references (ripple_imbalance). biquad_hq adds its K6 to CA ratio as
+extracted (k6_ratio). All but hq_gain are rows of the project's own. The layout document gives the floorplans, the
+cell, the arrays, the track plan and the extracted figures of each section.
 
-The filter's rows run on the same extraction with the parallel fingers of each device merged into one
-multi-finger device (`make extract`, python3 -m filtertools.merge_fingers, into build/extracted). A drawn finger
-is one transistor in Magic's netlist, 264 in all, and the merged netlist holds 90 with every capacitance kept,
-so the whole filter simulates in about three quarters of the time (the model bench's filter record at tt took
-136 s of CPU against 182 s, side by side on copies of commit 424f83b). A device of nf fingers carries exactly the
-current of nf single fingers in the kit's models (14 fingers of 10 um against one device of nf = 14 and 140 um,
-checked with an operating point at tt), and the model bench's record at tt moved by 0.002 dB between the two
-netlists. The 24 dummies with every terminal on one net are left out. signoff/biquad_hq.toml keeps Magic's own
-netlist for the block's rows.
+The filter's rows run on the same extractions with the parallel fingers of each device merged into one
+multi-finger device (`make extract`, python3 -m filtertools.merge_fingers, into build/extracted). A drawn finger is
+one transistor in Magic's netlist, and the merged netlists hold 49 (section1), 90 (biquad_hq) and 98 (biquad_lq)
+transistors with every capacitance kept, so the whole filter simulates in about three quarters of the time (the
+model bench's filter record at tt took 136 s of CPU against 182 s with biquad_hq alone drawn, side by side on
+copies of commit 424f83b). A device of nf fingers carries exactly the current of nf single fingers in the kit's
+models (14 fingers of 10 um against one device of nf = 14 and 140 um, checked with an operating point at tt), and
+the model bench's record at tt moved by 0.002 dB between the two netlists. The dummies with every terminal on one
+net are left out. The sections' own configurations keep Magic's own netlists for their rows. The schematics keep no
+wire loads, because the extractions carry the wiring and LVS refuses ideal elements.
 
 ## Model, trim register and noise
 
@@ -265,7 +268,7 @@ integrator.
 | model/ | the real-number SystemVerilog model of the cascade |
 | rtl/ | the trim register in SystemVerilog |
 | flow/ | the stock OpenROAD flow's settings and the trim register's SDC |
-| layout/ | the Magic scripts that draw the OTA cell, biquad_hq and biquad_lq, and their shared track procedures |
+| layout/ | the Magic scripts that draw the OTA cell, section1, biquad_hq and biquad_lq, and their shared track procedures |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
 | tests/ | unit tests, test inputs in tests/cases and planted faults in tests/faults |
 | doc/ | design review, design notes, the layout and failures met on the way |
