@@ -496,6 +496,37 @@ def read_extracted(path):
     return devices, couplings
 
 
+def floating_nets(path):
+    """Nets of a flat extracted netlist that only capacitive couplings reach: metal tied to nothing.
+
+    The sign-off's extraction ties each such net to ground through 1e15 Ohm so that it simulates; a resistor
+    of 1e12 Ohm or more counts as no connection.
+    """
+    touched, coupled = set(), set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("+"):
+            continue
+        if words[0].lower() == ".subckt":
+            touched.update(words[2:])
+        elif words[0][0] in "Cc" and len(words) >= 4:
+            coupled.update(words[1:3])
+        elif words[0][0] in "Rr" and len(words) >= 4 and _ohms(words[3]) >= 1e12:
+            continue
+        elif words[0][0] in "XxMmRrDd":
+            touched.update(word for word in words[1:] if "=" not in word)
+    if not touched:
+        raise ValueError(f"{path}: no device or port")
+    return sorted(coupled - touched - {"0"})
+
+
+def _ohms(word):
+    try:
+        return float(word)
+    except ValueError:
+        return 0.0
+
+
 def _is_net(net, name):
     # a net in pieces, as a resistance extraction writes it, counts whole
     return net == name or net.startswith(name + "__")

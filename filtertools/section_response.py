@@ -245,6 +245,7 @@ def main(argv=None):
     try:
         ratios = ratio_errors(netlist, cap, section.prefix, bench)
         imbalance = ripple_imbalance(netlist, section.prefix, bench)
+        floating = capacitors.floating_nets(netlist)
         reference = model_gains(section.prefix)
     except (OSError, ValueError) as problem:
         sys.exit(f"{bench}: cannot read the capacitors: {problem}")
@@ -266,6 +267,9 @@ def main(argv=None):
         if name == "hq_k6":
             print(f"k6_ratio_error_pct = {figure(error)}")
     print(f"ripple_imbalance_af = {imbalance:.1f}")
+    for net in floating:
+        progress(bench, f"{net} reaches no device, only couplings")
+    print(f"floating_nets = {len(floating)}")
 
 
 if __name__ == "__main__":

@@ -302,3 +302,30 @@ def test_decks_place_each_section(tmp_path, cell, instance, part):
     start = section.first_sample - 150e-9
     stop = section.first_sample + 7.95e-6
     assert f"tran 1n {stop * 1e6:.4f}u {start * 1e6:.4f}u 10n" in deck
+
+
+def test_floating_nets_known_answer(tmp_path):
+    print("reading a netlist with one shield tied to nothing and one tied through a real resistor")
+    netlist = tmp_path / "floating.spice"
+    netlist.write_text("\n".join([
+        "* test netlist",
+        ".subckt block vg1_p vdd vss",
+        "X0 vg1_p vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        "R1 tied vss 1e3",
+        "C1 net_n88_61_515_54_m3 vg1_p 2.4e-15",
+        "C2 tied vg1_p 1e-15",
+        "C3 vg1_p vss 3e-15",
+        "Rfloat0 net_n88_61_515_54_m3 0 1e15",
+        ".ends block",
+    ]) + "\n")
+    assert capacitors.floating_nets(netlist) == ["net_n88_61_515_54_m3"]
+
+
+def test_floating_nets_none_and_no_device(tmp_path):
+    plain = section_netlist(tmp_path / "plain.spice", "s1", {"s1_ca": 10, "s1_c1": 1, "s1_c2": 2, "s1_c3": 2},
+                            [("inn", "vg_p", 1e-15)])
+    assert capacitors.floating_nets(plain) == []
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\nC1 a b 1e-15\n")
+    with pytest.raises(ValueError):
+        capacitors.floating_nets(empty)
