@@ -72,8 +72,8 @@ def corner_parameters(folder, cap, designed):
     blocks = {"gain": 10 ** (figures["ota_gain_db"] / 20), "settling": figures["settling_error_ppm"] * 1e-6,
               "offset": 0.0, "cubic": 0.0, "aa_r_ohm": figures["aa_r_ohm"]}
     with tempfile.TemporaryDirectory() as scratch:
-        high_q = model_bench.extracted_high_q(Path(folder) / "cells.spice", cap, designed, scratch)
-    return figures, model_bench.model_parameters(blocks, designed, high_q, cap)
+        drawn = model_bench.extracted_capacitors(Path(folder) / "cells.spice", cap, designed, scratch)
+    return figures, model_bench.model_parameters(blocks, designed, drawn, cap)
 
 
 def alias_gains(compiled, parameters, folder):
@@ -117,7 +117,7 @@ def write_report(rows, build, run, path):
         "# The filter at every corner",
         "",
         "The model figures below come from the real-number model run with the parameters that the model bench",
-        f"measured at each corner in {run} (configuration signoff/{Path(build).name}.toml), with biquad_hq's extracted ratios and the",
+        f"measured at each corner in {run} (configuration signoff/{Path(build).name}.toml), with the drawn sections' extracted ratios and the",
         "designed capacitors of the other sections, the OTA's cubic term left out. The transistor figures are the",
         "stopband bench's tones of the same run. The model's response is read on a 25 kHz grid by coherent DFT, so",
         "its worst stopband gain over 1 to 5 MHz lies on the stopband's own peaks, which the bench's tones miss.",

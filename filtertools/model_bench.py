@@ -220,18 +220,24 @@ def subcircuit(netlist, name, target):
     raise ValueError(f"{netlist}: subcircuit {name} has no .ends")
 
 
-def extracted_high_q(netlist, cap, designed, folder):
-    """biquad_hq's capacitors in fF: its extracted ratios, mean of both halves, on the designed CA and CB."""
-    block = subcircuit(netlist, "biquad_hq", Path(folder) / "biquad_hq_extracted.spice")
-    ratios = capacitors.extracted_ratios(block, cap)
-    values = {"hq_ca": designed["hq_ca"], "hq_cb": designed["hq_cb"]}
-    for name, (integrating, *_) in capacitors.EXTRACTED_NETS["hq"].items():
-        if name == integrating:
-            continue
-        halves = [ratios[(name, half)][0] for half in ("p", "n")]
-        values[name] = float(np.mean(halves)) * designed[integrating]
-        progress(f"{name} extracted {values[name] / designed[integrating]:.5f} of {integrating}, "
-                 f"designed {designed[name] / designed[integrating]:.5f}")
+# the drawn sections, by their cells in the configuration
+DRAWN = (("section1", "s1"), ("biquad_hq", "hq"), ("biquad_lq", "lq"))
+
+
+def extracted_capacitors(netlist, cap, designed, folder):
+    """Each drawn section's capacitors in fF: its extracted ratios, mean of both halves, on its designed integrating ones."""
+    values = {}
+    for cell, prefix in DRAWN:
+        block = subcircuit(netlist, cell, Path(folder) / f"{cell}_extracted.spice")
+        ratios = capacitors.extracted_ratios(block, cap, prefix)
+        for name, (integrating, *_) in capacitors.EXTRACTED_NETS[prefix].items():
+            values[integrating] = designed[integrating]
+            if name == integrating:
+                continue
+            halves = [ratios[(name, half)][0] for half in ("p", "n")]
+            values[name] = float(np.mean(halves)) * designed[integrating]
+            progress(f"{name} extracted {values[name] / designed[integrating]:.5f} of {integrating}, "
+                     f"designed {designed[name] / designed[integrating]:.5f}")
     return values
 
 
@@ -274,10 +280,10 @@ def transistor_record(folder, header, netlist):
     return samples, cpu
 
 
-def model_parameters(blocks, designed, high_q, cap_corner):
+def model_parameters(blocks, designed, drawn, cap_corner):
     corner = capacitors.CAP_CORNERS[cap_corner]
     parameters = dict(designed)
-    parameters.update(high_q)
+    parameters.update(drawn)
     parameters.update(model.ota_parameters(blocks["gain"], blocks["settling"], blocks["offset"], blocks["cubic"]))
     parameters["aa_r_ohm"] = blocks["aa_r_ohm"]
     parameters["aa_cdiff_ff"] = 4 * capacitors.mim_ff(33.76, 33.76, corner)
@@ -307,7 +313,7 @@ def main():
     # read the capacitors first, so that a bad netlist fails before the runs
     try:
         designed = model.designed_capacitors()
-        high_q = extracted_high_q(netlist, cap, designed, folder)
+        drawn = extracted_capacitors(netlist, cap, designed, folder)
         compiled = model.compile_model(folder)
     except (OSError, ValueError, KeyError, model.ModelError) as problem:
         sys.exit(f"model: {problem}")
@@ -328,7 +334,7 @@ def main():
     # the model with the same input over the same window
     periods = int(round((FIRST_SAMPLE - 50e-9) * model.CLOCK_HZ)) + SAMPLES
     try:
-        parameters = model_parameters(blocks, designed, high_q, cap)
+        parameters = model_parameters(blocks, designed, drawn, cap)
         _, output = model.run_model(compiled, tone, periods, parameters, folder)
         model_gain = window_gain(output[-SAMPLES:])
 
@@ -352,9 +358,10 @@ def main():
     print(f"ota_cubic = {figure(blocks['cubic'])}")
     print(f"closed_loop_mhz = {figure(blocks['f_closed_hz'] / 1e6)}")
     print(f"aa_r_ohm = {figure(blocks['aa_r_ohm'])}")
-    for name in ("hq_k1", "hq_k4", "hq_k6", "hq_k5", "hq_k3"):
-        integrating = capacitors.EXTRACTED_NETS["hq"][name][0]
-        print(f"{name}_ratio = {high_q[name] / designed[integrating]:.5f}")
+    for _, prefix in DRAWN:
+        for name, (integrating, *_) in capacitors.EXTRACTED_NETS[prefix].items():
+            if name != integrating:
+                print(f"{name}_ratio = {drawn[name] / designed[integrating]:.5f}")
     print(f"cpu_s = {figure(blocks_cpu + filter_cpu)}")
 
 
