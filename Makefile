@@ -48,9 +48,11 @@ plots: setup
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_response.py --build build/signoff --output doc/response.png
 
-# the OTA cell and the drawn sections, from the kit's device generators, into build/layout
+# the OTA cell and the drawn sections, from the kit's device generators, into build/layout, and the
+# sections' schematics without their estimated wire loads, which LVS compares against the drawn blocks
 layout:
-	mkdir -p build/layout
+	mkdir -p build/layout build/lvs
+	for file in biquad_lq lq_core section1 s1_core; do sed '/^Cw_/d' spice/$$file.spice > build/lvs/$$file.spice; done
 	rm -f build/layout/ota.gds build/layout/ota.ports build/layout/biquad_hq.gds build/layout/biquad_lq.gds build/layout/section1.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl </dev/null > build/layout/ota.log 2>&1
 	grep '^ota' build/layout/ota.log

@@ -225,9 +225,14 @@ DRAWN = (("section1", "s1"), ("biquad_hq", "hq"), ("biquad_lq", "lq"))
 
 
 def extracted_capacitors(netlist, cap, designed, folder):
-    """Each drawn section's capacitors in fF: its extracted ratios, mean of both halves, on its designed integrating ones."""
+    """Capacitors in fF of each drawn section that the netlist holds: its extracted ratios, mean of both halves, on
+    its designed integrating ones."""
     values = {}
+    text = Path(netlist).read_text()
     for cell, prefix in DRAWN:
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text):
+            progress(f"{cell} is simulated from its schematic, so the model keeps its designed capacitors")
+            continue
         block = subcircuit(netlist, cell, Path(folder) / f"{cell}_extracted.spice")
         ratios = capacitors.extracted_ratios(block, cap, prefix)
         for name, (integrating, *_) in capacitors.EXTRACTED_NETS[prefix].items():
@@ -360,7 +365,7 @@ def main():
     print(f"aa_r_ohm = {figure(blocks['aa_r_ohm'])}")
     for _, prefix in DRAWN:
         for name, (integrating, *_) in capacitors.EXTRACTED_NETS[prefix].items():
-            if name != integrating:
+            if name != integrating and name in drawn:
                 print(f"{name}_ratio = {drawn[name] / designed[integrating]:.5f}")
     print(f"cpu_s = {figure(blocks_cpu + filter_cpu)}")
 

@@ -37,6 +37,24 @@ Xsum2n_vg sum2_n vg2_n p1e vdd vss nswitch wn=2
 Xsum2p_cm sum2_p vcmi p2e vdd vss nswitch wn=2
 Xsum2n_cm sum2_n vcmi p2e vdd vss nswitch wn=2
 
+* wire loads
+Cw_vg1p vg1_p vss 4f
+Cw_vg1n vg1_n vss 4f
+Cw_vg2p vg2_p vss 4f
+Cw_vg2n vg2_n vss 4f
+Cw_sum1p sum1_p vss 3f
+Cw_sum1n sum1_n vss 3f
+Cw_sum2p sum2_p vss 3f
+Cw_sum2n sum2_n vss 3f
+Cw_k1p k1_p vss 2f
+Cw_k1n k1_n vss 2f
+Cw_k4p k4_p vss 2f
+Cw_k4n k4_n vss 2f
+Cw_k5p k5_p vss 2f
+Cw_k5n k5_n vss 2f
+Cw_k6p k6_p vss 2f
+Cw_k6n k6_n vss 2f
+
 * begin capacitors written by python3 -m filtertools.capacitors
 * +0.10 dB of DC gain in section1 and 1.2% more Q in biquad_hq centre the passband against the anti-alias droop and the finite OTA gain
 * k1 71.44 fF, 1.4289 units

@@ -19,6 +19,15 @@ Xsumn_vg sum_n vg_n p1e vdd vss nswitch wn=2
 Xsump_cm sum_p vcmi p2e vdd vss nswitch wn=2
 Xsumn_cm sum_n vcmi p2e vdd vss nswitch wn=2
 
+* wire loads
+Cw_vgp vg_p vss 4f
+Cw_vgn vg_n vss 4f
+Cw_sump sum_p vss 3f
+Cw_sumn sum_n vss 3f
+Cw_c2p c2_p vss 2f
+Cw_c2n c2_n vss 2f
+Cw_c3p c3_p vss 2f
+Cw_c3n c3_n vss 2f
 
 * begin capacitors written by python3 -m filtertools.capacitors
 * +0.10 dB of DC gain in section1 and 1.2% more Q in biquad_hq centre the passband against the anti-alias droop and the finite OTA gain

@@ -1,5 +1,6 @@
 cmfb: biquad_lq's output common mode after a common-mode step
 
+.include $ROOT/spice/biquad_lq.spice
 .include $ROOT/benches/phase_load.sp
 
 * resolve a fraction of a millivolt of common mode

@@ -1,5 +1,6 @@
 ota_settling: biquad_lq output OTA settling in its own network
 
+.include $ROOT/spice/biquad_lq.spice
 .include $ROOT/benches/phase_load.sp
 
 * settle the measured differences to a few microvolts
