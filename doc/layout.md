@@ -449,11 +449,25 @@ s1_response bench simulates the extracted netlist with it.
 
 ## The filter on the drawn sections
 
-Every row of signoff/filter.toml that simulates a section takes it from its extraction with the fingers merged
-(build/extracted/NAME_merged.spice), because the configuration lists the three sections as drawn cells. This
-includes the cmfb and ota_settling benches, which run biquad_lq alone. The table gives the passband gain from 125 to 500 kHz at tt as each
-section was added, from `signoff sim signoff/filter.toml passband --corner tt`. The CPU time is the user time
-from GNU time. The first two runs were made side by side on the same machine, and so were the last two.
+The filter's rows run with biquad_hq from its extraction and section1 and biquad_lq from their schematics, with
+their estimated wire loads. Both were listed as drawn cells for a while, and the whole signoff run of a clean
+clone of commit 6ba29fd (`signoff run -j 4 signoff/filter.toml`) then met every row but three:
+
+| Row | Limit | With the three sections extracted | Design-failure note |
+|---|---|---|---|
+| startup | at most 5 us | not settled at 6.05 us, every corner | start-up common mode on the drawn sections |
+| trim_step | 1.75 to 2.3 mV | 2.72 to 2.87 mV in the 8 samples | trim step on the drawn biquad_lq |
+| ota_settling | at most 100 ppm | 1446.8 ppm at ss_hot | output OTA settling behind the drawn wiring |
+
+Among the rows met, the passband gain fell to -0.254 dB at ss_hot, the 1 MHz rejection stayed at -51.7 dB or
+less, THD at ss_cold rose to -65.9 dBc (the -70 dBc stretch missed), psrr read 53.0 to 72.0 dB in the 8 samples and
+86.1 dB without mismatch (`--samples 0`, commit 421c40a), and the stability margins grew to 70.3 degrees
+(differential) at ss_cold. So the two sections stay schematic in signoff/filter.toml until these three are
+mended, and signoff/pending says so. Their own configurations judge them drawn.
+
+The table gives the passband gain from 125 to 500 kHz at tt as each section was added, from `signoff sim
+signoff/filter.toml passband --corner tt`. The CPU time is the user time from GNU time. The first two runs were
+made side by side on the same machine, and so were the last two.
 
 | Sections extracted | Configuration | Passband gain at tt | CPU |
 |---|---|---|---|
