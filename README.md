@@ -229,16 +229,23 @@ couplings to the supply, biases, clocks and references (ripple_imbalance). biqua
 extracted (k6_ratio). All but hq_gain are rows of the project's own. The layout document gives the floorplans, the
 cell, the arrays, the track plan and the extracted figures of each section.
 
-The filter's rows run on the same extractions with the parallel fingers of each device merged into one
+The filter's rows run on biquad_hq's extraction with the parallel fingers of each device merged into one
 multi-finger device (`make extract`, python3 -m filtertools.merge_fingers, into build/extracted). A drawn finger is
-one transistor in Magic's netlist, and the merged netlists hold 49 (section1), 90 (biquad_hq) and 98 (biquad_lq)
-transistors with every capacitance kept, so the whole filter simulates in about three quarters of the time (the
-model bench's filter record at tt took 136 s of CPU against 182 s with biquad_hq alone drawn, side by side on
-copies of commit 424f83b). A device of nf fingers carries exactly the current of nf single fingers in the kit's
-models (14 fingers of 10 um against one device of nf = 14 and 140 um, checked with an operating point at tt), and
-the model bench's record at tt moved by 0.002 dB between the two netlists. The dummies with every terminal on one
-net are left out. The sections' own configurations keep Magic's own netlists for their rows. The schematics keep no
-wire loads, because the extractions carry the wiring and LVS refuses ideal elements.
+one transistor in Magic's netlist, and the merged netlist holds 90 transistors with every capacitance kept, so the
+whole filter simulates in about three quarters of the time (the model bench's filter record at tt took 136 s of
+CPU against 182 s, side by side on copies of commit 424f83b). A device of nf fingers carries exactly the current of
+nf single fingers in the kit's models (14 fingers of 10 um against one device of nf = 14 and 140 um, checked with an
+operating point at tt), and the model bench's record at tt moved by 0.002 dB between the two netlists. The dummies
+with every terminal on one net are left out. `make extract` merges section1 and biquad_lq the same way (49 and 98
+transistors). The sections' own configurations keep Magic's own netlists for their rows.
+
+section1 and biquad_lq stay schematic in the filter's configuration, with their estimated wire loads. With both
+listed as drawn cells, a whole signoff run of a clean clone of commit 6ba29fd met every row but start-up (the
+CMFBs' common mode ends 25 to 47 mV from vcmo), trim_step (2.72 to 2.87 mV, because biquad_lq's sum1 wiring raises
+the gain from its first OTA's offset to the output) and ota_settling (1447 ppm at ss_hot behind the drawn wiring).
+signoff/pending holds this as filter-on-drawn-sections, and the layout document and the design-failure notes give
+the figures. LVS compares each drawn section against a copy of its schematic less the wire loads, which `make
+layout` writes into build/lvs.
 
 ## Model, trim register and noise
 
