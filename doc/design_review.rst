@@ -368,3 +368,30 @@ check or in Magic's netlist of the section, and the design-failure notes named b
      - lvs of biquad_hq on commit 2d9c366 and of all three sections on commit 34d0694, lq_gain and
        ripple_imbalance from ``signoff sim signoff/biquad_lq.toml lq_response`` at tt on commit 34d0694 (trim
        DAC at code zero)
+   * - The filter with section1 and biquad_lq listed as drawn cells: the CMFB's refresh plates in the OTA cell
+       couple more to p1b and p2b than to p1 and p2 (2.03 against 1.64 fF, 2.35 against 1.70 fF), so every
+       OTA's output common mode ends 25 to 28 mV above vcmo, and the switched capacitors lift vcmo by 24 mV
+       through the divider's 50 kOhm. biquad_lq's first OTA, with the trim DAC at code +5, ends 47 mV above.
+     - fails startup at every corner (window 20 mV)
+     - None yet. The filter keeps section1 and biquad_lq from their schematics (signoff/pending,
+       filter-on-drawn-sections). Equal coupling of the CMFB switches to each clock and its complement, and a
+       stiffer vcmo, are the fixes in view (design-failure note on the start-up common mode).
+     - startup in the whole signoff run of a clean clone of commit 6ba29fd (not settled at 6.05 us), and copies
+       of its tt deck with the couplings removed (6.7 to 18.5 mV) or the clock couplings alone removed (10.0 to
+       29.7 mV)
+   * - biquad_lq's sum1 wiring (60.4 fF) is switched between vcmi and vg1 like K1 and K4, so it adds to the
+       gain from the first OTA's offset to the output, from 2.43 to at most 3.64, and the trim step grows with it.
+     - fails trim_step (2.3 mV at most)
+     - None yet. The DAC's step copy narrows by about 2.0 / 2.81 once the filter simulates biquad_lq drawn
+       (design-failure note on the trim step on the drawn biquad_lq).
+     - trim_step in the same run (2.72 to 2.87 mV in the 8 samples), trim_span at tt on commit 6ba29fd, drawn
+       +-42.11 mV and schematic +-30.25 mV
+   * - The drawn wiring loads biquad_lq's output OTA (outputs 214 fF each, vg2 153 fF, sum2 68 fF, against 4 to
+       15 fF of estimated loads) and couples its switching into the shared bias lines, so the output settles 40 ns
+       into phase 1 to 1447 ppm at ss_hot.
+     - fails ota_settling (100 ppm at most)
+     - None taken. Eleven sizings of the OTA's tail, sinks, output branch and CMFB on copies of the extracted
+       netlist and one built sizing reached 674.7 ppm at best and lost cmfb_common_mode (design-failure note on
+       the output OTA's settling behind the drawn wiring). Ideal 100 pF on the five bias lines brought a sizing
+       from 663 to 135 ppm, so the bias lines' impedance is where the fix lies.
+     - ota_settling in the same run (1446.8 ppm), and the runs of that note
