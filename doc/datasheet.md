@@ -178,8 +178,10 @@ The model's response at typical parameters (`make model-response`, doc/model.md)
 
 ![biquad_hq layout](biquad_hq_layout.png)
 
-biquad_hq is 221.2 by 517.4 um and biquad_lq 223.2 by 522.1 um, each clean in DRC and matched in LVS (Layout).
-The rest of the filter is not drawn.
+section1 is 195.2 by 278.6 um, biquad_hq 221.2 by 517.4 um and biquad_lq 223.2 by 522.1 um, each clean in DRC
+and matched in LVS (Layout). The figures above take section1 and biquad_lq from their schematics, because three
+rows miss with them drawn (below). The clock generator, bias, references, trim DAC and anti-alias RC are not
+drawn.
 
 ## Not yet met
 
@@ -191,3 +193,6 @@ signoff/pending lists what stays open, and CI prints it:
   common mode by about +3.7 mV a code at ss_cold. The start-up row is met at code +5, and at that rate codes
   above about 8 would leave its 20 mV window (not simulated).
 - The sign-off's CPU (README, Run time) is over the 180 minutes planned for a two-core machine.
+- With section1 and biquad_lq simulated from their drawn layouts, start-up does not settle within 6 us (the
+  CMFBs' common mode ends 25 to 47 mV from vcmo), the trim step reads 2.72 to 2.87 mV against at most 2.3 mV, and
+  the output OTA settles to 1447 ppm in 40 ns against 100 ppm (whole signoff run of commit 6ba29fd).
