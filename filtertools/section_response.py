@@ -37,6 +37,10 @@ class Section:
     includes: tuple
     ports: str
     load: str
+    # inner nets of the device under test: OTA outputs, virtual grounds and CMFB control nodes
+    outputs: tuple = ("o1_p", "o1_n")
+    grounds: tuple = ("vg1_p", "vg1_n", "vg2_p", "vg2_n")
+    controls: tuple = ("cmfb1", "cmfb2")
 
 
 # biquad_hq's pole has a radius of about 0.968 a clock period, biquad_lq's 0.893 and section1's 0.844
@@ -69,7 +73,7 @@ XCadc_n out_n vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
     "section1": Section(
         bench="s1_response", prefix="s1", title="section1 alone, four tones, loaded by biquad_hq's input network",
         first_sample=3.05e-6, includes=("tg", "nswitch", "hq_core", "clock_gen", "bias", "vcm_ref"),
-        ports="inp inn out_p out_n",
+        ports="inp inn out_p out_n", outputs=(), grounds=("vg_p", "vg_n"), controls=("cmfb",),
         load="""* trim DAC input diode on the bias block's trim copy
 XMtrim itrim itrim vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -128,6 +132,11 @@ Rinn src_n inn 100
 * device under test, extracted at the corner
 Xdut {ports} p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss {cell}
 
+* hold the OTA outputs, virtual grounds and CMFB control nodes for the operating point, released at time zero
+* Their DC is set through capacitors alone. With them free, the operating point of biquad_hq's deck at ss_cold
+* failed in gmin stepping once in six runs of the same deck; held, it still takes gmin stepping there.
+{initial}
+
 {load}{held}
 .control
 set num_threads=1
@@ -158,9 +167,14 @@ def write_deck(cell, folder, header, netlist):
     stop = section.first_sample + (SAMPLES - 1) / CLOCK_HZ + 50e-9
     start = section.first_sample - 150e-9
     includes = "\n".join(f".include {ROOT}/spice/{name}.spice" for name in section.includes)
+    held = ["v(out_p)={vdd/2} v(out_n)={vdd/2}"]
+    held += [f"v(xdut.{net})={{vdd/2}}" for net in section.outputs]
+    held += [f"v(xdut.{net})={{vdd/4}}" for net in section.grounds]
+    held += [f"v(xdut.{net})={{0.42*vdd}}" for net in section.controls]
+    initial = ".ic " + " ".join(held)
     text = DECK.format(bench=section.bench, title=section.title, header=header, netlist=netlist,
                        includes=includes, peak=TONE_PEAK, half=TONE_PEAK / 2, tones=tone_expression(),
-                       ports=section.ports, cell=cell, load=section.load,
+                       ports=section.ports, cell=cell, load=section.load, initial=initial,
                        held=HELD if "Xload" in section.load else "", stop=f"{stop * 1e6:.4f}u",
                        start=f"{start * 1e6:.4f}u", record=RECORD)
     path = Path(folder) / f"{section.bench}.sp"
