@@ -26,7 +26,9 @@ The sum falls by 135 us, or 12.6%, short of the 20% that the plan asks for befor
 drawn. The CMFB fault is counted as it will stand once it moves to its own 1 to 2 us bench of one OTA with its
 CMFB and its section's load, which simulates no whole filter, so its four corners add about 8 us of one OTA
 in place of 79 us. The OTA and logic faults run block and Icarus benches only. signoff/biquad_hq.toml adds
-52 us of biquad_hq alone (hq_response, 13 us at four corners), unchanged.
+52 us of biquad_hq alone (hq_response, 13 us at four corners), unchanged. The drawn section1 and biquad_lq add
+44 us each in their own configurations (s1_response and lq_response, 11 us at four corners, their records of 80
+samples starting at 3.05 us, because their poles decay within 0.6 and 0.9 us).
 
 What each cut does, with its figures against commit d63169e:
 
