@@ -167,11 +167,11 @@ def write_deck(cell, folder, header, netlist):
     stop = section.first_sample + (SAMPLES - 1) / CLOCK_HZ + 50e-9
     start = section.first_sample - 150e-9
     includes = "\n".join(f".include {ROOT}/spice/{name}.spice" for name in section.includes)
-    held = ["v(out_p)={vdd/2} v(out_n)={vdd/2}"]
-    held += [f"v(xdut.{net})={{vdd/2}}" for net in section.outputs]
-    held += [f"v(xdut.{net})={{vdd/4}}" for net in section.grounds]
-    held += [f"v(xdut.{net})={{0.42*vdd}}" for net in section.controls]
-    initial = ".ic " + " ".join(held)
+    starting = ["v(out_p)={vdd/2} v(out_n)={vdd/2}"]
+    starting += [f"v(xdut.{net})={{vdd/2}}" for net in section.outputs]
+    starting += [f"v(xdut.{net})={{vdd/4}}" for net in section.grounds]
+    starting += [f"v(xdut.{net})={{0.42*vdd}}" for net in section.controls]
+    initial = ".ic " + " ".join(starting)
     text = DECK.format(bench=section.bench, title=section.title, header=header, netlist=netlist,
                        includes=includes, peak=TONE_PEAK, half=TONE_PEAK / 2, tones=tone_expression(),
                        ports=section.ports, cell=cell, load=section.load, initial=initial,
