@@ -25,16 +25,14 @@ whose offset reaches the output.
 
 ## Results
 
-The figures below come from the CI run of a clean clone of commit df3d04b (`.ci/run` with an empty HOME on this
-session's machine, 2026-12-25), in which the trim benches drive the DAC through the trim register. Both
-configurations ended with SIGNOFF PASS. The run of commit 43ba0f9 before it, with ideal code sources on the DAC,
-gave the same figures in every row but the trim rows (offset after trim -2.52 mV, before trim -8.49 mV, spans
-29.06 and -29.98 mV in the samples and 26.89 and -26.90 mV at ff_cold). Every row of the filter runs with
+The figures below come from the CI run of a clean clone of commit cc45e88 (`.ci/run` with an empty HOME on this
+session's machine, 2026-12-25). All four configurations ended with SIGNOFF PASS. Every row of the filter runs with
 biquad_hq from its extracted layout (capacitance, parallel fingers merged), its two OTAs drawn as the OTA cell,
-and the other blocks from their schematics with estimated wire loads. The rows of the block testbenches (trim
-DAC, OTA, CMFB, switch) run on schematics alone, and the logic and flow rows on the trim register. The worst
-value over the four corners is given, and over the 8 fixed-seed mismatch samples at tt where the row names
-samples.
+and the other blocks, section1 and biquad_lq among them, from their schematics with estimated wire loads
+(signoff/pending, filter-on-drawn-sections, says why). section1 and biquad_lq are judged drawn in their own
+configurations. The rows of the block testbenches (trim DAC, OTA, CMFB, switch) run on schematics alone, and the
+logic and flow rows on the trim register. The worst value over the four corners is given, and over the 8
+fixed-seed mismatch samples at tt where the row names samples.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -42,10 +40,10 @@ samples.
 | Passband gain at 125, 250, 375, 500 kHz (passband_gain) | -0.5 to 0.5 dB | -0.229 dB | ss_hot | filter, biquad_hq extracted | met |
 | Gain at 1.0 and 1.25 MHz (stopband_gain) | at most -44 dB | -51.39 dB | ff_cold | filter, biquad_hq extracted | met, and the -50 dB stretch |
 | Gain at 1.75 and 2.375 MHz (stopband_extra, own row) | at most -44 dB | -50.18 dB | ff_cold | filter, biquad_hq extracted | met |
-| THD, 100 kHz at 0.8 Vpp differential (thd) | at most -60 dBc | -75.1 dBc | ss_cold | filter, biquad_hq extracted | met, and the -70 dBc stretch |
-| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | -2.51 mV | tt sample 6 | filter, biquad_hq extracted, register in Icarus | met |
+| THD, 100 kHz at 0.8 Vpp differential (thd) | at most -60 dBc | -75.2 dBc | ss_cold | filter, biquad_hq extracted | met, and the -70 dBc stretch |
+| Offset after trim, -40 to 125 C, 1.62 to 1.98 V (offset_trimmed) | -5 to 5 mV | -2.56 mV | tt sample 6 | filter, biquad_hq extracted, register in Icarus | met |
 | Offset before trim (offset_untrimmed) | reported, -25 to 25 mV | -8.49 mV | tt sample 1 | filter, biquad_hq extracted, register in Icarus | reported |
-| Rejection of 100 kHz supply ripple (psrr) | at least 40 dB | 60.9 dB | tt sample 1 | filter, biquad_hq extracted | met |
+| Rejection of 100 kHz supply ripple (psrr) | at least 40 dB | 61.1 dB | tt sample 1 | filter, biquad_hq extracted | met |
 | Power at typical (power_tt) | at most 5 mW | 2.74 mW | tt | filter, biquad_hq extracted | met |
 | Differential phase margin, every OTA, both switch states (dm_phase_margin) | at least 60 deg | 63.6 deg | ss_cold | filter, biquad_hq extracted | met |
 | Common-mode phase margin, every OTA (cm_phase_margin) | at least 45 deg | 82.2 deg | ss_hot | filter, biquad_hq extracted | met |
@@ -64,10 +62,15 @@ samples.
 | Switch settling to vcmo (tg_settling, own row) | at most 1000 ppm | 134 ppm | ss_cold | one K5 branch | met |
 | biquad_hq alone against its charge model (hq_gain) | -0.2 to 0.2 dB | +0.098 dB | ff_cold | biquad_hq extracted (Magic's netlist) | met |
 | K6 to CA as extracted (k6_ratio, own row) | within 1% of 0.1998 | +0.17% | ff_cold | biquad_hq extracted (Magic's netlist) | met |
-| Halves' coupling to the ripple nets as extracted (ripple_imbalance, own row) | at most 100 aF | 38.4 aF | tt | biquad_hq extracted (Magic's netlist) | met |
+| Halves' coupling to the ripple nets as extracted (ripple_imbalance, own row) | at most 100 aF | 38.3 aF | tt | biquad_hq extracted (Magic's netlist) | met |
+| biquad_lq alone against its charge model (lq_gain, own row) | -0.2 to 0.2 dB | -0.132 dB | ff_cold | biquad_lq extracted (Magic's netlist) | met |
+| Halves' coupling to the ripple nets (ripple_imbalance, own row) | at most 100 aF | 27.0 aF | tt | biquad_lq extracted (Magic's netlist) | met |
+| section1 alone against its charge model (s1_gain, own row) | -0.2 to 0.2 dB | +0.058 dB | ss_hot | section1 extracted (Magic's netlist) | met |
+| Halves' coupling to the ripple nets (ripple_imbalance, own row) | at most 100 aF | 22.8 aF | tt | section1 extracted (Magic's netlist) | met |
+| Nets that reach no device, only couplings (floating_metal, own row) | none | 0 in each section | every corner | each section extracted (Magic's netlist) | met |
 
-biquad_hq is clean in DRC and matches its schematic in LVS in the same run, and the four planted faults were
-caught: the CMFB's refresh switches with vcmo and vbcm swapped in the cell and in the OTA cell's layout
+Each drawn section is clean in DRC and matches its schematic in LVS in the same run, and the four planted faults
+were caught: the CMFB's refresh switches with vcmo and vbcm swapped in the cell and in the OTA cell's layout
 (cmfb_common_mode), the OTA's cascodes at 0.15 um in the schematic and in the OTA cell's layout (ota_gain), the
 loaded flag that reset does not clear (logic_bench) and a switch phase in biquad_hq's layout (LVS).
 doc/model-fault.md shows that the OTA fault moves the model's figures. doc/datasheet.md collects the figures for
@@ -158,61 +161,52 @@ CI, and writes doc/crossings.md.
 
 ### Run time
 
-Each run is one ngspice process on one thread. `.ci/run` signs off the two configurations side by side, the
-filter's on every core and biquad_hq's on two, and times each `signoff run` with GNU time. The figures below
-come from two clean-clone runs of `.ci/run` with an empty HOME, one after the other on this session's 8-core
-machine, each timed whole by `env time -v`: commit 43ba0f9 and, for comparison, commit d63169e, which signed off
-the configurations one after the other.
+Each run is one ngspice process on one thread. `.ci/run` signs off the four configurations side by side, the
+filter's on every core and each drawn section's on two, and times each `signoff run` with GNU time. The figures
+below come from clean-clone runs of `.ci/run` with an empty HOME on this session's 8-core machine, each timed
+whole by `env time -v`.
 
-| Clean-clone .ci/run | Wall time | CPU (user and system) | filter.toml | biquad_hq.toml |
-|---|---|---|---|---|
-| commit 43ba0f9 | 32.3 min | 215.5 min | 31.3 min, 203.4 CPU min | 8.1 min, 11.1 CPU min |
-| commit d63169e | 38.3 min | 212.3 min | one after the other | one after the other |
-
-The wall time fell by 16% and the CPU rose by 1.5%. A third clean-clone run, of commit df3d04b with the trim
-benches through the register, took 25.8 minutes of wall time and 171.6 minutes of CPU an hour later (filter.toml
-25.1 minutes, biquad_hq.toml 6.2). Its decks that did not change ran about a quarter faster than in the run of
-commit 43ba0f9 (psrr 19.4 against 27.1 run-minutes), so this machine's speed drifted between the runs, and only
-the two runs made back to back compare. The start-up run and the CMFB fault's runs now cost a
-third of what they did, but the extracted biquad_hq with its OTA cells takes longer to simulate (hq_response at
-tt alone took 116.0 s of CPU against 108.8 s for commit d63169e's layout, the two run side by side on the idle
-machine). ngspice 45's rusage gives analysis and elapsed times from the wall clock (two runs pinned to one core
-each read 24.6 s against 12.4 s alone), so the time of each run below is read from its files, from its deck or
-command line to its log's last write (`python3 scripts/bench_times.py`). With at most ten runs on the eight
-cores these add up to 227.7 minutes, 6% above the CPU that GNU time gives.
-
-| Bench | Simulated | Runs | s at tt | Longest s (where) | Minutes, 43ba0f9 | Minutes, d63169e |
+| Clean-clone .ci/run | Wall time | CPU (user and system) | filter.toml | biquad_hq.toml | biquad_lq.toml | section1.toml |
 |---|---|---|---|---|---|---|
-| passband | 14 us, record from 6 us with the ring fitted out | 4 corners | 161 | 263 (ff_cold) | 12.4 | 10.9 |
-| stopband | 13 us, record from 5 us with the ring fitted out | 4 corners | 172 | 238 (ff_cold) | 12.4 | 10.3 |
-| thd | 35 us | 4 corners | 471 | 835 (ff_cold) | 37.6 | 31.0 |
-| psrr | 22 us | 8 samples | 202 | 227 (sample 5) | 27.1 | 26.6 |
-| power | 5 us | tt | 59 | 59 | 1.0 | 0.8 |
-| startup, register in Icarus | 6 us (8 us before) | 4 corners | 59 | 97 (ff_cold) | 4.7 | 11.8 |
-| stability | AC, both switch states | 4 corners | 76 | 187 (ss_cold) | 9.0 | 6.2 |
-| trim | about 50 us | 8 samples | 556 | 569 (sample 3) | 72.2 | 63.6 |
-| trim_span | 13 us | 4 corners | 122 | 262 (ff_cold) | 11.3 | 11.4 |
-| model, block runs and an 8 us record | 8 us | 4 corners | 90 | 158 (ff_cold) | 7.6 | 7.2 |
-| cmfb, biquad_lq alone | 2 us | 4 corners | 87 | 99 (ss_hot) | 6.1 | |
-| logic, flow | Icarus, OpenROAD | 1 each | 2, 87 | 87 | 1.4 | 1.5 |
-| trim_dac, ota, ota_settling, tg | DC, AC and short transients | 18 | | 246 (ota_settling) | 5.8 | 6.3 |
-| hq_response (biquad_hq.toml) | biquad_hq alone, 13 us | 4 corners | 197 | 273 (ff_cold) | 13.4 | 8.1 |
-| planted faults | | 9 | | 75 (cmfb at ss_cold) | 5.7 | 15.0 (start-up at four corners) |
-| sum | | | | | 227.7 | 211.0 |
+| commit cc45e88 | 29.3 min | 198.6 min | 28.5 min, 170.9 CPU min | 9.8 min, 11.0 | 9.1 min, 10.9 | 4.9 min, 5.0 |
+| commit 1baa26f | 28.0 min | 186.0 min | 27.0 min, 164.3 CPU min | 8.0 min, 7.6 (ss_cold failed) | 7.6 min, 8.7 | 4.3 min, 4.4 |
+| commit df3d04b (last session) | 25.8 min | 171.6 min | 25.1 min | 6.2 min | | |
+
+The run of commit 1baa26f failed: biquad_hq's operating point at ss_cold did not converge in gmin stepping, and
+five reruns of the same deck converged. The section benches now hold the OTA outputs, virtual grounds and CMFB
+nodes for the operating point. The two new configurations add 15.9 CPU minutes and fit beside the filter's tail,
+so the wall time grew by 3.5 minutes over the run of commit df3d04b, part of it the machine's own drift between
+sessions. ngspice 45's rusage gives analysis and elapsed times from the wall clock, so the time of each run below
+is read from its files, from its deck or command line to its log's last write (`python3 scripts/bench_times.py`),
+and with up to fourteen runs on the eight cores these times run long against the CPU that GNU time gives.
+
+| Bench | Simulated | Runs | s at tt | Longest s (where) | Minutes |
+|---|---|---|---|---|---|
+| passband | 14 us, record from 6 us with the ring fitted out | 4 corners | 223 | 353 | 17.2 |
+| stopband | 13 us, record from 5 us with the ring fitted out | 4 corners | 217 | 345 | 17.0 |
+| thd | 35 us | 4 corners | 479 | 728 | 35.3 |
+| psrr | 22 us | 8 samples | 156 | 170 | 20.5 |
+| power | 5 us | tt | 42 | 42 | 0.7 |
+| startup, register in Icarus | 6 us | 4 corners | 51 | 94 | 3.9 |
+| stability | AC, both switch states | 4 corners | 54 | 115 | 6.4 |
+| trim | about 50 us | 8 samples | 557 | 564 | 66.0 |
+| trim_span | 13 us | 4 corners | 100 | 201 | 8.7 |
+| model, block runs and an 8 us record | 8 us | 4 corners | 72 | 125 | 6.0 |
+| cmfb, biquad_lq alone | 2 us | 4 corners | 66 | 68 | 4.5 |
+| logic, flow | Icarus, OpenROAD | 1 each | 2, 79 | 79 | 1.4 |
+| trim_dac, ota, ota_settling, tg | DC, AC and short transients | 18 | | 196 (ota_settling) | 4.7 |
+| hq_response (biquad_hq.toml) | biquad_hq alone, 13 us | 4 corners | 243 | 319 | 16.9 |
+| lq_response (biquad_lq.toml) | biquad_lq alone, 11 us | 4 corners | 231 | 304 | 17.3 |
+| s1_response (section1.toml) | section1 alone, 11 us | 4 corners | 104 | 178 | 8.3 |
+| sum, faults left out | | | | | 234.8 |
 
 The whole filter's simulated time, counted from the decks and benches with the start-up run at its cost a
-microsecond, fell from 1071 to 936 us, 12.6% (doc/run-time.md). The start-up deck keeps ngspice's default trtol
-of 7 under the register's XSPICE instances, which had lowered it to 1 for the whole circuit and taken 3.4 times
-the time points, and it ends at 6.05 us (design-failure note on the start-up run's time step). The CMFB fault
-runs a 2 us bench of biquad_lq alone in place of the whole filter's start-up. Three more cuts were tried and not
-taken: the trim ends from the 27 C state moved the 1.62 V offsets by up to 0.28 mV, a smooth envelope on the
-psrr ripple left records from 8 to 11 us up to 2.6 dB off, and the stability bench's operating points kept their
-cost under four continuation settings (design-failure notes on the ends of temperature, the ripple envelope and
-the stability bench's operating points). The thd record keeps its 35 us, because the fit cannot part
-biquad_hq's ring from the 5th and 6th harmonics.
+microsecond, fell from 1071 to 936 us, 12.6%, in the last session (doc/run-time.md). With section1 and biquad_lq
+drawn in the filter, a run of the passband at tt took 7% and 17% more CPU (layout document, the filter on the
+drawn sections), so the whole filter would cost about a quarter more once they are listed there.
 
-On two cores the same CPU would take 86 to 108 minutes of wall time, near CI's 120-minute limit, and more on
-a slower machine. This stands in signoff/pending as cpu-budget.
+On two cores the CPU of commit cc45e88 would take about 100 minutes of wall time, near CI's 120-minute limit, and
+more on a slower machine. This stands in signoff/pending as cpu-budget.
 
 ## Layout
 
