@@ -60,9 +60,8 @@ a later tester write wins. Reset alone gives code 0. doc/trim_register.md gives 
 
 ## Performance
 
-Every row below is from the CI run of a clean clone of commit df3d04b (`.ci/run`, 2026-12-25), which ended with
-SIGNOFF PASS on both configurations, with the trim benches driving the DAC through the trim register. The run of
-commit 43ba0f9 before it, with ideal code sources on the DAC, gave the same figures but in the trim rows. The worst value over the four corners is given, or over the 8 fixed-seed
+Every row below is from the CI run of a clean clone of commit cc45e88 (`.ci/run`, 2026-12-25), which ended with
+SIGNOFF PASS on all four configurations, with the trim benches driving the DAC through the trim register. The worst value over the four corners is given, or over the 8 fixed-seed
 mismatch samples at tt where the row names samples. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C,
 resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
 
@@ -72,10 +71,10 @@ resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 
 | Passband gain at 125, 250, 375, 500 kHz | -0.5 to 0.5 dB | -0.229 dB | ss_hot | extracted |
 | Gain at 1.0 and 1.25 MHz | at most -44 dB | -51.39 dB | ff_cold | extracted |
 | Gain at 1.75 and 2.375 MHz | at most -44 dB | -50.18 dB | ff_cold | extracted |
-| THD, 100 kHz at 0.8 Vpp differential output | at most -60 dBc | -75.1 dBc | ss_cold | extracted |
-| Output offset after trim, -40 to 125 C, 1.62 to 1.98 V | -5 to 5 mV | -2.51 mV | tt sample 6 | extracted, register in Icarus |
+| THD, 100 kHz at 0.8 Vpp differential output | at most -60 dBc | -75.2 dBc | ss_cold | extracted |
+| Output offset after trim, -40 to 125 C, 1.62 to 1.98 V | -5 to 5 mV | -2.56 mV | tt sample 6 | extracted, register in Icarus |
 | Output offset before trim | reported | -8.49 mV | tt sample 1 | extracted, register in Icarus |
-| Rejection of 100 kHz supply ripple | at least 40 dB | 60.9 dB | tt sample 1 | extracted |
+| Rejection of 100 kHz supply ripple | at least 40 dB | 61.1 dB | tt sample 1 | extracted |
 | Power at typical | at most 5 mW | 2.74 mW | tt | extracted |
 | Start-up after a 1 us supply ramp | at most 5 us | 2.31 us | ss_cold | extracted, register in Icarus |
 | Differential phase margin of every OTA | at least 60 deg | 63.6 deg | ss_cold | extracted |
@@ -88,8 +87,8 @@ resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 
 | Trim register after the stock flow: violations, setup and hold slack | 0, at least 0 | 0, +78.39 ns, +0.195 ns | slow and fast libraries, 5% derate | routed register |
 
 The stretch rows are met as well: the gain at 1.0 and 1.25 MHz is below -50 dB at every corner (-51.39 dB at
-ff_cold), and THD is below -70 dBc (-75.1 dBc at ss_cold). In the 8 mismatch samples the supply rejection
-lies between 60.9 and 74.4 dB.
+ff_cold), and THD is below -70 dBc (-75.2 dBc at ss_cold). In the 8 mismatch samples the supply rejection
+lies between 61.1 and 74.3 dB.
 
 The OTA's gain is at least 59.24 dB at the corner crossings outside CI (doc/crossings.md, commit 19b85fb).
 
