@@ -87,8 +87,5 @@ draw_spines
 label_ports {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss}
 
 # write the GDS
-select top cell
-lassign [box size] width height
-puts "biquad_hq: [magic::i2u $width] x [magic::i2u $height] um, [array size spines] spines"
-gds write $out/biquad_hq.gds
+write_gds biquad_hq
 quit -noprompt

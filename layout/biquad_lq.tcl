@@ -55,18 +55,13 @@ set rows [list \
 # track runs beside its own top plate's track and adds to that capacitor.
 proc rank {net} {
     switch -glob -- $net {
-        p1 - p1b - p1e - p2 - p2b - p2e {return 0}
-        vdd {return 1}
-        vb* - vcm* {return 2}
-        vss {return 4}
         vg1* {return 6}
         sum1* {return 7}
         sum2* {return 8}
         vg2* {return 9}
         outp - outn {return 10}
     }
-    if {[dict exists $::partner $net]} {return 5}
-    return 3
+    common_rank $net
 }
 proc shielded {net} {expr {[rank $net] >= 6 && [rank $net] <= 9}}
 
@@ -91,8 +86,5 @@ draw_spines
 label_ports {inp inn outp outn trimp trimn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss}
 
 # write the GDS
-select top cell
-lassign [box size] width height
-puts "biquad_lq: [magic::i2u $width] x [magic::i2u $height] um, [array size spines] spines"
-gds write $out/biquad_lq.gds
+write_gds biquad_lq
 quit -noprompt

@@ -108,8 +108,5 @@ foreach net $ports {
 close $list
 
 # write the GDS
-select top cell
-lassign [box size] width height
-puts "ota: [magic::i2u $width] x [magic::i2u $height] um, [array size spines] spines"
-gds write $out/ota.gds
+write_gds ota
 quit -noprompt

@@ -83,8 +83,5 @@ draw_spines
 label_ports {inp inn outp outn p1 p1b p1e p2 p2b p2e vcmo vcmi vbn vbnc vbp vbpc vbt vbcm vdd vss}
 
 # write the GDS
-select top cell
-lassign [box size] width height
-puts "section1: [magic::i2u $width] x [magic::i2u $height] um, [array size spines] spines"
-gds write $out/section1.gds
+write_gds section1
 quit -noprompt

@@ -549,3 +549,11 @@ proc label_ports {nets} {
         port make
     }
 }
+
+# write the top cell into build/layout, with its size and spine count for the log
+proc write_gds {name} {
+    select top cell
+    lassign [box size] width height
+    puts "$name: [magic::i2u $width] x [magic::i2u $height] um, [array size ::spines] spines"
+    gds write $::out/$name.gds
+}
