@@ -395,3 +395,7 @@ check or in Magic's netlist of the section, and the design-failure notes named b
        the output OTA's settling behind the drawn wiring). Ideal 100 pF on the five bias lines brought a sizing
        from 663 to 135 ppm, so the bias lines' impedance is where the fix lies.
      - ota_settling in the same run (1446.8 ppm), and the runs of that note
+   * - With section1 and biquad_lq drawn, THD at ss_cold misses the -70 dBc stretch.
+     - stretch only
+     - None yet. The datasheet and README name the miss beside the stretch figures.
+     - thd in the whole signoff run of commit 6ba29fd (-65.9 dBc)

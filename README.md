@@ -1,11 +1,13 @@
 # maeellipticsc
 
 maeellipticsc is a fifth-order elliptic switched-capacitor low-pass filter, built as a hard macro for SKY130. It is
-clocked at 10 MHz, passes 0 to 500 kHz and rejects 1 MHz and above by at least 44 dB. It sits ahead of the monitor
-ADC of an optical-link transceiver, where it separates pilot tones and power readings from a photodiode signal
-that also carries data-rate content. Its response is set by capacitor ratios and the clock, so it does not move
-with resistor or capacitor spread, and its output offset is trimmed once on the tester. It works from 1.62 to
-1.98 V and from -40 to 125 C.
+clocked at 10 MHz, passes 0 to 500 kHz and rejects 1 MHz up to 1 MHz below the clock by at least 44 dB. Content
+within 1 MHz of the clock or its harmonics folds below 1 MHz, and content within 0.5 MHz of them folds into the
+passband, which only the anti-alias RC guards (datasheet, Stopband and aliases). It sits ahead of the monitor ADC
+of an optical-link transceiver, where it separates pilot tones and power readings from a photodiode signal that
+also carries data-rate content. Its response is set by capacitor ratios and the clock, so it does not move with
+resistor or capacitor spread, and its output offset is trimmed once on the tester. It works from 1.62 to 1.98 V and
+from -40 to 125 C.
 
 ```
  inp,inn -> antialias -> section1 -> biquad_hq -> biquad_lq -> outp,outn (to the ADC)
@@ -17,11 +19,11 @@ with resistor or capacitor spread, and its output offset is trimmed once on the 
  trim4..trim0, itrim -> trim_dac -> trimp, trimn ----+
 ```
 
-A passive RC of res_high_po and MIM removes content near the clock. Five identical fully differential
-folded-cascode OTAs with switched-capacitor common-mode feedback realize a first-order section, a high-Q biquad
-and a low-Q biquad. Switches at virtual grounds are lvt NMOS devices on early phases, so the charge is sampled
-on the bottom plates. The trim DAC puts a current into the folding nodes of biquad_lq's first OTA, the last OTA
-whose offset reaches the output.
+A passive RC of res_high_po and MIM attenuates content near the clock by only 7 to 17 dB (datasheet, Stopband and
+aliases). Five identical fully differential folded-cascode OTAs with switched-capacitor common-mode feedback
+realize a first-order section, a high-Q biquad and a low-Q biquad. Switches at virtual grounds are lvt NMOS devices
+on early phases, so the charge is sampled on the bottom plates. The trim DAC puts a current into the folding nodes
+of biquad_lq's first OTA, the last OTA whose offset reaches the output.
 
 ## Results
 
@@ -236,10 +238,10 @@ transistors). The sections' own configurations keep Magic's own netlists for the
 section1 and biquad_lq stay schematic in the filter's configuration, with their estimated wire loads. With both
 listed as drawn cells, a whole signoff run of a clean clone of commit 6ba29fd met every row but start-up (the
 CMFBs' common mode ends 25 to 47 mV from vcmo), trim_step (2.72 to 2.87 mV, because biquad_lq's sum1 wiring raises
-the gain from its first OTA's offset to the output) and ota_settling (1447 ppm at ss_hot behind the drawn wiring).
-signoff/pending holds this as filter-on-drawn-sections, and the layout document and the design-failure notes give
-the figures. LVS compares each drawn section against a copy of its schematic less the wire loads, which `make
-layout` writes into build/lvs.
+the gain from its first OTA's offset to the output), ota_settling (1447 ppm at ss_hot behind the drawn wiring) and
+the -70 dBc THD stretch, which failed at ss_cold (-65.9 dBc, inside the -60 dBc row). signoff/pending holds this as
+filter-on-drawn-sections, and the layout document and the design-failure notes give the figures. LVS compares each
+drawn section against a copy of its schematic less the wire loads, which `make layout` writes into build/lvs.
 
 ## Model, trim register and noise
 

@@ -2,9 +2,11 @@
 
 maeellipticsc is a fifth-order elliptic switched-capacitor low-pass filter for SKY130, built as a hard macro
 that sits ahead of a monitor ADC. It is clocked at 10 MHz, passes 0 to 500 kHz within 0.5 dB and rejects 1 MHz
-and above by at least 44 dB. Its response is set by capacitor ratios and the clock, and its output offset is
-trimmed once on the tester and reloaded from the chip's non-volatile storage at every power-up. It works from
-1.62 to 1.98 V and from -40 to 125 C.
+up to 1 MHz below the clock by at least 44 dB. Content within 1 MHz of the clock or its harmonics folds below
+1 MHz, and content within 0.5 MHz of them folds into the passband, which only the anti-alias RC guards (Stopband
+and aliases). Its response is set by capacitor ratios and the clock, and its output offset is trimmed once on
+the tester and reloaded from the chip's non-volatile storage at every power-up. It works from 1.62 to 1.98 V
+and from -40 to 125 C.
 
 The figures below name the run and the netlist that gave them. "Extracted" means biquad_hq from its drawn
 layout (Magic's extraction with capacitance, its parallel fingers merged into multi-finger devices) and every
@@ -87,8 +89,9 @@ resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 
 | Trim register after the stock flow: violations, setup and hold slack | 0, at least 0 | 0, +78.39 ns, +0.195 ns | slow and fast libraries, 5% derate | routed register |
 
 The stretch rows are met as well: the gain at 1.0 and 1.25 MHz is below -50 dB at every corner (-51.39 dB at
-ff_cold), and THD is below -70 dBc (-75.2 dBc at ss_cold). In the 8 mismatch samples the supply rejection
-lies between 61.1 and 74.3 dB.
+ff_cold), and THD is below -70 dBc (-75.2 dBc at ss_cold). With section1 and biquad_lq drawn as well, THD at
+ss_cold fails the -70 dBc stretch but still meets the -60 dBc row (-65.9 dBc, whole signoff run of commit
+6ba29fd). In the 8 mismatch samples the supply rejection lies between 61.1 and 74.3 dB.
 
 The OTA's gain is at least 59.24 dB at the corner crossings outside CI (doc/crossings.md, commit 19b85fb).
 
@@ -179,8 +182,8 @@ The model's response at typical parameters (`make model-response`, doc/model.md)
 
 section1 is 195.2 by 278.6 um, biquad_hq 221.2 by 517.4 um and biquad_lq 223.2 by 522.1 um, each clean in DRC
 and matched in LVS (Layout). The figures above take section1 and biquad_lq from their schematics, because three
-rows miss with them drawn (below). The clock generator, bias, references, trim DAC and anti-alias RC are not
-drawn.
+rows miss with them drawn and THD at ss_cold fails its -70 dBc stretch (below). The clock generator, bias,
+references, trim DAC and anti-alias RC are not drawn.
 
 ## Not yet met
 
@@ -193,5 +196,6 @@ signoff/pending lists what stays open, and CI prints it:
   above about 8 would leave its 20 mV window (not simulated).
 - The sign-off's CPU (README, Run time) is over the 180 minutes planned for a two-core machine.
 - With section1 and biquad_lq simulated from their drawn layouts, start-up does not settle within 6 us (the
-  CMFBs' common mode ends 25 to 47 mV from vcmo), the trim step reads 2.72 to 2.87 mV against at most 2.3 mV, and
-  the output OTA settles to 1447 ppm in 40 ns against 100 ppm (whole signoff run of commit 6ba29fd).
+  CMFBs' common mode ends 25 to 47 mV from vcmo), the trim step reads 2.72 to 2.87 mV against at most 2.3 mV,
+  the output OTA settles to 1447 ppm in 40 ns against 100 ppm, and THD at ss_cold fails the -70 dBc stretch
+  while it meets the -60 dBc row (whole signoff run of commit 6ba29fd).
