@@ -165,14 +165,16 @@ CI, and writes doc/crossings.md.
 
 Each run is one ngspice process on one thread. `.ci/run` signs off the four configurations side by side, the
 filter's on every core and each drawn section's on two, and times each `signoff run` with GNU time. The figures
-below come from clean-clone runs of `.ci/run` with an empty HOME on this session's 8-core machine, each timed
-whole by `env time -v`.
+below come from clean-clone runs of `.ci/run` with an empty HOME on the 8-core machine of the session named, each
+timed whole by `env time -v`.
 
 | Clean-clone .ci/run | Wall time | CPU (user and system) | filter.toml | biquad_hq.toml | biquad_lq.toml | section1.toml |
 |---|---|---|---|---|---|---|
-| commit cc45e88 | 29.3 min | 198.6 min | 28.5 min, 170.9 CPU min | 9.8 min, 11.0 | 9.1 min, 10.9 | 4.9 min, 5.0 |
-| commit 1baa26f | 28.0 min | 186.0 min | 27.0 min, 164.3 CPU min | 8.0 min, 7.6 (ss_cold failed) | 7.6 min, 8.7 | 4.3 min, 4.4 |
-| commit df3d04b (last session) | 25.8 min | 171.6 min | 25.1 min | 6.2 min | | |
+| commit 6977316, shared/ beside the clone (this session) | 26.5 min | 173.9 min | 25.8 min, 151.8 CPU min | 7.7 min, 8.7 | 7.3 min, 8.5 | 4.2 min, 4.1 |
+| commit 6977316, no shared/ beside it, lock not compared (this session) | 24.6 min | 160.2 min | 24.0 min, 140.1 CPU min | 7.1 min, 7.8 | 6.9 min, 7.8 | 3.8 min, 3.8 |
+| commit cc45e88 (last session) | 29.3 min | 198.6 min | 28.5 min, 170.9 CPU min | 9.8 min, 11.0 | 9.1 min, 10.9 | 4.9 min, 5.0 |
+| commit 1baa26f (last session) | 28.0 min | 186.0 min | 27.0 min, 164.3 CPU min | 8.0 min, 7.6 (ss_cold failed) | 7.6 min, 8.7 | 4.3 min, 4.4 |
+| commit df3d04b (the session before) | 25.8 min | 171.6 min | 25.1 min | 6.2 min | | |
 
 The run of commit 1baa26f failed: biquad_hq's operating point at ss_cold did not converge in gmin stepping, and
 five reruns of the same deck converged. The section benches now hold the OTA outputs, virtual grounds and CMFB
@@ -207,8 +209,10 @@ microsecond, fell from 1071 to 936 us, 12.6%, in the last session (doc/run-time.
 drawn in the filter, a run of the passband at tt took 7% and 17% more CPU (layout document, the filter on the
 drawn sections), so the whole filter would cost about a quarter more once they are listed there.
 
-On two cores the CPU of commit cc45e88 would take about 100 minutes of wall time, near CI's 120-minute limit, and
-more on a slower machine. This stands in signoff/pending as cpu-budget.
+The two runs of commit 6977316 differ by 13.7 CPU minutes (8.6%) on one machine with the same sources, so a saving
+smaller than that needs runs side by side. On two cores their CPU would take 80 to 87 minutes of wall time, and
+that of commit cc45e88 about 100, near CI's 120-minute limit, and more on a slower machine. This stands in
+signoff/pending as cpu-budget.
 
 ## Layout
 

@@ -194,7 +194,8 @@ signoff/pending lists what stays open, and CI prints it:
 - The trim DAC puts its current into one folding node of biquad_lq's first OTA, which moves that OTA's output
   common mode by about +3.7 mV a code at ss_cold. The start-up row is met at code +5, and at that rate codes
   above about 8 would leave its 20 mV window (not simulated).
-- The sign-off's CPU (README, Run time) is over the 180 minutes planned for a two-core machine.
+- The sign-off's simulated time was cut by 12.6% against the 20% planned, and its CPU would take 80 to 100
+  minutes of wall time on a two-core machine (README, Run time).
 - With section1 and biquad_lq simulated from their drawn layouts, start-up does not settle within 6 us (the
   CMFBs' common mode ends 25 to 47 mV from vcmo), the trim step reads 2.72 to 2.87 mV against at most 2.3 mV,
   the output OTA settles to 1447 ppm in 40 ns against 100 ppm, and THD at ss_cold fails the -70 dBc stretch
